@@ -1,0 +1,174 @@
+#!/usr/bin/env python3
+import os
+import sys
+from dataclasses import dataclass
+from numbers import Integral, Real
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from shatemp.edges import EdgeError, check_waveform, crossings, mean_period  # noqa: E402
+from shatemp.errors import ErrorInputError, reading_error, worst_error  # noqa: E402
+from shatemp.rawfile import RawFileError, read_raw  # noqa: E402
+from shatemp.reading import Constants, ReadingError, ratio, temperature  # noqa: E402
+
+RAW_NAME = "conversion.raw"
+SETTLE_CYCLES = 20  # after the first rising edge of cal_done
+DAC_BITS = 6
+COUNT_BITS = 15
+LOW_FRACTION = 0.2  # logic levels as a fraction of VDD
+HIGH_FRACTION = 0.8
+
+FAILURES = (RawFileError, EdgeError, ErrorInputError, ReadingError)
+
+
+class PostError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Bench:
+    constants: Constants
+    clock_period: float
+    window_cycles: int
+
+    def __post_init__(self):
+        if not isinstance(self.clock_period, Real) or not self.clock_period > 0:
+            raise PostError(f"clock period {self.clock_period!r} is not a positive number")
+        if not isinstance(self.window_cycles, Integral) or self.window_cycles <= 0:
+            raise PostError(f"window length {self.window_cycles!r} is not a positive integer")
+
+
+def load_bench():
+    from shatemp import constants as generated
+
+    try:
+        values = {name: getattr(generated, name) for name in
+                  ("A", "B", "C2", "LAMBDA", "CLOCK_PERIOD", "WINDOW_CYCLES")}
+    except AttributeError as error:
+        raise PostError(f"shatemp/constants.py is incomplete: {error}") from None
+    missing = [name for name, value in values.items() if value is None]
+    if missing:
+        raise PostError(f"shatemp/constants.py is still the placeholder ({', '.join(missing)} unset)")
+    constants = Constants(a=values["A"], b=values["B"], c2=values["C2"], lam=values["LAMBDA"])
+    return Bench(constants, values["CLOCK_PERIOD"], values["WINDOW_CYCLES"])
+
+
+def required_vectors():
+    names = ["time", "v(fp)", "v(fc)", "v(vdd)", "i(vmeas)", "v(cal)", "v(cal_done)", "v(valid)"]
+    names += [f"v(dac{bit})" for bit in range(DAC_BITS)]
+    for cco in ("p", "c"):
+        names += [f"v(count_{cco}{bit})" for bit in range(COUNT_BITS)]
+    return names
+
+
+# LOGIC LEVELS
+def logic_word(signals, prefix, width, at):
+    time = signals["time"]
+    supply = np.interp(at, time, signals["v(vdd)"])
+    word = 0
+    for bit in range(width):
+        name = f"v({prefix}{bit})"
+        fraction = np.interp(at, time, signals[name]) / supply
+        if LOW_FRACTION < fraction < HIGH_FRACTION:
+            raise PostError(f"{name} is at {fraction:.2f} VDD at {at:.4g} s, neither low nor high")
+        word |= int(fraction >= 0.5) << bit
+    return word
+
+
+def mean_current(time, current, start, stop):
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    values = np.interp(grid, time, current)
+    return float(np.trapezoid(values, grid) / (stop - start))
+
+
+# FIGURES
+def figures(signals, die_temperature, bench):
+    for name in required_vectors():
+        if name not in signals:
+            raise PostError(f"vector {name} is missing")
+    time = signals["time"]
+    for name in required_vectors()[1:]:
+        check_waveform(time, signals[name])
+    supply = signals["v(vdd)"]
+    clock = bench.clock_period
+
+    def above_half(name):
+        return signals[name] - supply / 2
+
+    done = crossings(time, above_half("v(cal_done)"), 0.0, "rising")
+    if done.size == 0:
+        raise PostError("cal_done never rises")
+    start = done[0] + SETTLE_CYCLES * clock
+    stop = time[-1]
+    if start >= stop:
+        raise PostError(f"run ends at {stop:.4g} s, before the conversion phase at {start:.4g} s")
+
+    phase = time >= start
+    if np.min(supply[phase]) <= 0:
+        raise PostError("v(vdd) is not positive in the conversion phase")
+    if np.any(above_half("v(cal)")[phase] >= 0):
+        raise PostError("cal is high during the conversion phase")
+
+    f_p = 1 / mean_period(time, above_half("v(fp)"), 0.0, start, stop)
+    f_c = 1 / mean_period(time, above_half("v(fc)"), 0.0, start, stop)
+    code = logic_word(signals, "dac", DAC_BITS, stop)
+    mu = ratio(f_p, f_c, code, bench.constants.lam)
+    error_c = reading_error([temperature(mu, bench.constants)], [die_temperature])
+
+    # Counts are read half a clock after valid rises, when the word is stable.
+    valid = crossings(time, above_half("v(valid)"), 0.0, "rising")
+    samples = [edge + clock / 2 for edge in valid if edge >= start and edge + clock / 2 <= stop]
+    if len(samples) < 2:
+        raise PostError(f"{len(samples)} valid pulses in the conversion phase, two are needed")
+    edges_per_hertz = 2 * bench.window_cycles * clock
+    differences = []
+    for at in samples:
+        differences.append(logic_word(signals, "count_p", COUNT_BITS, at) - edges_per_hertz * f_p)
+        differences.append(logic_word(signals, "count_c", COUNT_BITS, at) - edges_per_hertz * f_c)
+    count_error = worst_error(differences)
+
+    idd = mean_current(time, signals["i(vmeas)"], start, stop)
+    if idd <= 0:
+        raise PostError(f"mean of i(vmeas) is {idd:.4g} A, current into the IP must be positive")
+
+    return {"error_c": error_c, "count_error": count_error, "idd_ua": idd * 1e6}
+
+
+def die_temperature(environ):
+    text = environ.get("SIGNOFF_TEMP")
+    if text is None:
+        raise PostError("SIGNOFF_TEMP is not set")
+    try:
+        value = float(text)
+    except ValueError:
+        raise PostError(f"SIGNOFF_TEMP is not a number: {text!r}") from None
+    if not np.isfinite(value):
+        raise PostError(f"SIGNOFF_TEMP is not finite: {text!r}")
+    return value
+
+
+def main(environ=None, bench=None):
+    environ = os.environ if environ is None else environ
+    try:
+        folder = environ.get("SIGNOFF_DIR")
+        if not folder:
+            raise PostError("SIGNOFF_DIR is not set")
+        temperature_c = die_temperature(environ)
+        signals = read_raw(Path(folder) / RAW_NAME, required_vectors())
+        bench = load_bench() if bench is None else bench
+        results = figures(signals, temperature_c, bench)
+    except (PostError, *FAILURES) as error:
+        print(f"conversion_post: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in results.items():
+        print(f"{name} = {value:.6f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

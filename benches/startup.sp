@@ -1,0 +1,72 @@
+Core start-up under a 10 us supply ramp, loaded by both CCOs
+.param vdd=1.2
+.param cal_on=0
+.param swap_on=0
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+
+* SUPPLY
+* The DC value gives the biased operating point at full supply, the PWL the ramp.
+VSUP sup 0 dc {vdd} pwl(0 0 1u 0 11u {vdd})
+RSUP sup vdd 10
+
+* SENSOR WITHOUT CONTROLLER
+XCORE vdd 0 gm gm cal swap 0 0 0 0 0 0 0 vdd ipo ico shatemp_core
+VCAL cal 0 {cal_on*vdd}
+VSWAP swap 0 {swap_on*vdd}
+* Bench-side I_B copy, the yardstick for the calibration currents
+XREF iref gm vdd vdd sg13_lv_pmos w=32u l=8u ng=2 as=6.1p ad=6.1p ps=36u pd=36u
+VREF iref iref_load 0
+XREFLOAD iref_load iref_load 0 0 sg13_lv_nmos w=4u l=2u as=0.8p ad=0.8p ps=9u pd=9u
+VMP ipo ipo_cco 0
+VMC ico ico_cco 0
+XCCOP vdd 0 ipo_cco rsp fp shatemp_cco
+XDACP vdd 0 ipo_cco rsp 0 0 0 0 0 vdd shatemp_dac
+XCCOC vdd 0 ico_cco rsc fc shatemp_cco
+XDACC vdd 0 ico_cco rsc 0 0 0 0 0 vdd shatemp_dac
+XCFP fp 0 cparasitic c=25f
+XCFC fc 0 cparasitic c=25f
+
+.control
+* Figures cross the analyses as variables, because each analysis starts a new plot.
+op
+let ip_op = i(vmp)
+let ic_op = i(vmc)
+set ip_final = $&ip_op
+set ic_final = $&ic_op
+* A core left in its zero-current state must not pass, so the operating point has to be biased.
+if (ip_op < 0.3e-6) | (ic_op < 0.3e-6)
+  echo "Error: the operating point at full supply is not biased"
+end
+
+tran 5n 45u
+meas tran ip_settle avg i(vmp) from=29u to=31u
+meas tran ic_settle avg i(vmc) from=29u to=31u
+meas tran ip_end avg i(vmp) from=43u to=45u
+meas tran ic_end avg i(vmc) from=43u to=45u
+let settle_error_pct = 100*max(abs(ip_settle/$ip_final - 1), abs(ic_settle/$ic_final - 1))
+let end_error_pct = 100*max(abs(ip_end/$ip_final - 1), abs(ic_end/$ic_final - 1))
+print settle_error_pct end_error_pct
+if end_error_pct > 2
+  echo "Error: the run ends away from the biased operating point"
+end
+
+* CALIBRATION STEERING
+* With CAL high, each CCO input must carry one I_B copy in both SWAP halves.
+set steer_error = 0
+foreach exchange 0 1
+  alterparam cal_on = 1
+  alterparam swap_on = $exchange
+  reset
+  op
+  let copy_error = 100*max(abs(i(vmp)/i(vref) - 1), abs(i(vmc)/i(vref) - 1))
+  let worst = max(copy_error, $steer_error)
+  set steer_error = $&worst
+end
+echo steer_error_pct = $steer_error
+if $steer_error > 10
+  echo "Error: with CAL high a CCO input does not carry one I_B copy"
+end
+.endc
+.end

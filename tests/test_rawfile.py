@@ -1,0 +1,96 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from shatemp.edges import crossings
+from shatemp.rawfile import RawFileError, read_raw
+
+CASES = Path(__file__).parent / "cases"
+BINARY = CASES / "rawfile_rc.raw"
+ASCII = CASES / "rawfile_rc_ascii.raw"
+NAMES = ["time", "v(fp)", "v(out)", "i(vmeas)"]
+
+
+# NGSPICE FILES
+@pytest.mark.parametrize("path", [BINARY, ASCII])
+def test_reads_rc_transient(path):
+    signals = read_raw(path, required=NAMES)
+    assert list(signals) == NAMES
+    time = signals["time"]
+    assert time.size == 99
+    assert time[0] == 0 and time[-1] == pytest.approx(1e-6)
+
+    # 10 ns rise to 1.2 V crosses 0.6 V at 5 ns, the fall from 250 ns at 255 ns
+    assert crossings(time, signals["v(fp)"], 0.6, "rising")[0] == pytest.approx(5e-9, rel=1e-6)
+    assert crossings(time, signals["v(fp)"], 0.6, "falling")[0] == pytest.approx(255e-9, rel=1e-6)
+
+    current = (signals["v(fp)"] - signals["v(out)"]) / 10e3
+    assert np.max(np.abs(signals["i(vmeas)"] - current)) < 1e-12
+    assert np.max(signals["i(vmeas)"]) > 50e-6
+
+
+def test_binary_and_ascii_agree():
+    binary, text = read_raw(BINARY), read_raw(ASCII)
+    for name in NAMES:
+        np.testing.assert_allclose(binary[name], text[name], rtol=1e-12, atol=1e-24)
+
+
+# BAD FILES
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(RawFileError, match="cannot read"):
+        read_raw(tmp_path / "absent.raw")
+
+
+def test_missing_vector_fails():
+    with pytest.raises(RawFileError, match=r"v\(fc\)"):
+        read_raw(BINARY, required=["time", "v(fc)"])
+
+
+@pytest.mark.parametrize("path", [BINARY, ASCII])
+@pytest.mark.parametrize("keep", [0.95, 0.6])
+def test_cut_data_fails(tmp_path, path, keep):
+    content = path.read_bytes()
+    cut = tmp_path / path.name
+    cut.write_bytes(content[: int(len(content) * keep)])
+    with pytest.raises(RawFileError, match="truncated"):
+        read_raw(cut)
+
+
+@pytest.mark.parametrize("path", [BINARY, ASCII])
+def test_cut_header_fails(tmp_path, path):
+    content = path.read_bytes()
+    cut = tmp_path / path.name
+    cut.write_bytes(content[: content.index(b"Variables:") + 30])
+    with pytest.raises(RawFileError, match="header cut or garbled"):
+        read_raw(cut)
+
+
+@pytest.mark.parametrize(
+    "old, new, message",
+    [
+        (b"No. Points: 99", b"No. Points: ninety", "not an integer"),
+        (b"No. Variables: 4", b"No. Variables: 5", "variable lines"),
+        (b"Flags: real", b"Flags: complex", "not real"),
+        (b"\t2\tv(out)\tvoltage", b"\t7\tv(out)\tvoltage", "garbled variable line"),
+        (b"Plotname:", b"Plot name", "no field"),
+    ],
+)
+def test_garbled_header_fails(tmp_path, old, new, message):
+    content = BINARY.read_bytes()
+    assert old in content
+    garbled = tmp_path / "garbled.raw"
+    garbled.write_bytes(content.replace(old, new, 1))
+    with pytest.raises(RawFileError, match=message):
+        read_raw(garbled)
+
+
+def test_garbled_ascii_value_fails(tmp_path):
+    lines = ASCII.read_text().splitlines(keepends=True)
+    row = next(index for index, line in enumerate(lines) if line.startswith(" 40\t"))
+    lines[row + 2] = "\t1.2e-0x\n"
+    garbled = tmp_path / "garbled.raw"
+    garbled.write_text("".join(lines))
+    with pytest.raises(RawFileError, match="garbled value"):
+        read_raw(garbled)
+
