@@ -23,7 +23,7 @@ VCLK clk_src 0 pulse(0 {vdd} 0.5u 5n 5n 495n 1u)
 RCLK clk_src clk 50
 CCLK clk 0 20f
 * Reset falls after time zero, because Icarus needs that edge to leave X.
-VRST rst_src 0 pwl(0 {vdd} 0.2u {vdd} 0.21u 0 20u 0 20.01u {vdd})
+VRST rst_src 0 pwl(0 {vdd} 0.2u {vdd} 0.21u 0 13u 0 13.01u {vdd})
 RRST rst_src rst 1k
 CRST rst 0 20f
 
@@ -74,7 +74,7 @@ save time v(vdd) i(vmeas) v(fp) v(fc) v(cal) v(cal_done) v(valid) v(dac0) v(dac1
 + v(count_p8) v(count_p9) v(count_p10) v(count_p11) v(count_p12) v(count_p13) v(count_p14)
 + v(count_c0) v(count_c1) v(count_c2) v(count_c3) v(count_c4) v(count_c5) v(count_c6) v(count_c7)
 + v(count_c8) v(count_c9) v(count_c10) v(count_c11) v(count_c12) v(count_c13) v(count_c14)
-tran 5n 340u
+tran 5n 322u
 write conversion.raw v(vdd) i(vmeas) v(fp) v(fc) v(cal) v(cal_done) v(valid) v(dac0) v(dac1) v(dac2) v(dac3) v(dac4) v(dac5)
 + v(count_p0) v(count_p1) v(count_p2) v(count_p3) v(count_p4) v(count_p5) v(count_p6) v(count_p7)
 + v(count_p8) v(count_p9) v(count_p10) v(count_p11) v(count_p12) v(count_p13) v(count_p14)

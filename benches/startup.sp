@@ -21,8 +21,7 @@ VREF iref iref_load 0
 XREFLOAD iref_load iref_load 0 0 sg13_lv_nmos w=4u l=2u as=0.8p ad=0.8p ps=9u pd=9u
 VMP ipo ipo_cco 0
 VMC ico ico_cco 0
-XCCOP vdd 0 ipo_cco rsp fp shatemp_cco
-XDACP vdd 0 ipo_cco rsp 0 0 0 0 0 vdd shatemp_dac
+XCCOP vdd 0 ipo_cco rsp fp shatemp_cco units=400
 XCCOC vdd 0 ico_cco rsc fc shatemp_cco
 XDACC vdd 0 ico_cco rsc 0 0 0 0 0 vdd shatemp_dac
 XCFP fp 0 cparasitic c=25f

@@ -12,8 +12,7 @@ RSUP sup vdd 10
 XCORE vdd 0 gm gm 0 0 0 0 0 0 0 0 0 vdd ipo ico shatemp_core
 VMP ipo ipo_cco 0
 VMC ico ico_cco 0
-XCCOP vdd 0 ipo_cco rsp fp shatemp_cco
-XDACP vdd 0 ipo_cco rsp 0 0 0 0 0 vdd shatemp_dac
+XCCOP vdd 0 ipo_cco rsp fp shatemp_cco units=400
 XCCOC vdd 0 ico_cco rsc fc shatemp_cco
 XDACC vdd 0 ico_cco rsc 0 0 0 0 0 vdd shatemp_dac
 XCFP fp 0 cparasitic c=25f

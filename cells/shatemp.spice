@@ -3,9 +3,8 @@
 XCORE VDD VSS GM GM CAL SWAP TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 TRIM7 IPO ICO shatemp_core
 
 * CCO_P
-* Its DAC is tied at code 32, so both oscillators carry the same mirror.
-XCCOP VDD VSS IPO RSP FP shatemp_cco
-XDACP VDD VSS IPO RSP VSS VSS VSS VSS VSS VDD shatemp_dac
+* Its mirror has the 400 units of CCO_C at code 32 and no DAC.
+XCCOP VDD VSS IPO RSP FP shatemp_cco units=400
 
 * CCO_C
 XCCOC VDD VSS ICO RSC FC shatemp_cco

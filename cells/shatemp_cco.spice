@@ -1,8 +1,9 @@
-.subckt shatemp_cco VDD VSS IIN RS OUT
+.subckt shatemp_cco VDD VSS IIN RS OUT units=368
 
 * INPUT MIRROR
 XIN IIN IIN VSS VSS sg13_lv_nmos w=3.75u l=20u ng=25 as=0.735p ad=0.735p ps=13.7u pd=13.7u ; 400 units, 16 LSB a finger, long L lifts VGS and so the diode VDS
-XFIX RS IIN VSS VSS sg13_lv_nmos w=3.45u l=20u ng=23 as=0.678p ad=0.678p ps=12.64u pd=12.64u ; 368 units, same finger as the input and the DAC segments
+* CCO_C takes 368 units and its DAC adds the trim code. CCO_P has no DAC and takes 400.
+XFIX RS IIN VSS VSS sg13_lv_nmos w={units/16*0.15e-6} l=20u ng={units/16} as={units/16*0.0295e-12} ad={units/16*0.0295e-12} ps={units/16*0.55e-6} pd={units/16*0.55e-6} ; 16 units a finger, same finger as the input and the DAC segments
 XWIN IIN VSS cparasitic c=15f ; gate line to the DAC
 XWRS RS VSS cparasitic c=10f
 

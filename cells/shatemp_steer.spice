@@ -12,9 +12,9 @@ XTN GB CAL GM VSS sg13_lv_nmos w=0.5u l=0.13u as=0.2p ad=0.2p ps=1.8u pd=1.8u
 XTP GB CALB GM VDD sg13_lv_pmos w=0.5u l=0.13u as=0.2p ad=0.2p ps=1.8u pd=1.8u
 XTOFF GB CAL VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.2p ad=0.2p ps=1.8u pd=1.8u
 XMB1 PB1 GB VDD VDD sg13_lv_pmos w=32u l=8u ng=2 as=6.1p ad=6.1p ps=36u pd=36u ; I_B copy, same device as the loop mirror
-XMB1C IB1 PC PB1 VDD sg13_lv_pmos w=32u l=4u ng=2 as=6.1p ad=6.1p ps=36u pd=36u
+XMB1C IB1 PC PB1 VDD sg13_lv_pmos w=32u l=2u ng=2 as=6.1p ad=6.1p ps=36u pd=36u
 XMB2 PB2 GB VDD VDD sg13_lv_pmos w=32u l=8u ng=2 as=6.1p ad=6.1p ps=36u pd=36u
-XMB2C IB2 PC PB2 VDD sg13_lv_pmos w=32u l=4u ng=2 as=6.1p ad=6.1p ps=36u pd=36u
+XMB2C IB2 PC PB2 VDD sg13_lv_pmos w=32u l=2u ng=2 as=6.1p ad=6.1p ps=36u pd=36u
 
 * SWITCHES
 XSP IPO CAL IP VDD sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u

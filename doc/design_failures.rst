@@ -9,23 +9,27 @@ The first start-up branch had one 0.15/10 um PMOS pull-up against a 2/1 um NMOS 
 
 Start-up too slow when hot
 --------------------------
-With four pull-up devices in series, the leakage of the detector at 125 C nearly matched the pull-up. At ss, 125 C the bias was still 3% low 20 us after the ramp. We now use two pull-up devices in series and a 2 um detector length, and the bias settles within 10 us of the ramp at every corner.
+With four pull-up devices in series, the leakage of the detector at 125 C nearly matched the pull-up. At ss, 125 C the bias was still 3% low 20 us after the ramp. We now use two pull-up devices in series and a 2 um detector length.
+
+Slow bias tail with the CCOs as load
+------------------------------------
+With the CCOs connected, I_P at tt, 125 C was still 8% high 20 us after the ramp. The cascode gate line PC was charged by I_B/2 through a 1.7/16 um diode and loaded by about twenty 4 um long cascode gates, and the diode's 0.3 V drop also left the cascodes little headroom. PC now carries I_B through a 16/16 um diode, and the cascodes are 2 um long. At 125 C the bias is within 0.2% by 10 us after the ramp at tt, ss and ff, and the copies keep 0.12 to 0.19 V of V_SD.
 
 Core over its current budget
 ----------------------------
-The first core drew 22 uA at tt, 1.2 V, 27 C, more than the whole sensor may. The follower bias currents, the sink reference and the CTAT follower now run at I_B/2. The calibration copies have their gates switched off outside calibration instead of dumping their current. The core now draws about 11 uA.
+The first core drew 22 uA at tt, 1.2 V, 27 C, more than the whole sensor may. The follower bias currents, the sink reference and the CTAT follower now run at I_B/2. The calibration copies have their gates switched off outside calibration instead of dumping their current. The core now draws about 12 uA with its final cascode bias.
 
-Trim step twice its size
-------------------------
-The trim reference diode was a different device from the bit-7 unit and sat in deep weak inversion, so code 128 gave 0.26 uA where 0.14 uA was planned. The reference is now drawn exactly as bit 7 and fed with 0.15 I_B. The step is 0.49 mV, against 0.4 mV planned.
+Trim current wrong and not tracking I_B
+---------------------------------------
+The first trim units were NMOS copies of a diode that sat in deep weak inversion. Code 128 gave 0.26 uA where 0.14 uA was planned, and at 125 C the diode fell into triode and the same code gave 0.44 uA, so the trim was no longer an offset. The units are now cascoded PMOS copies of I_B on GM and PC that inject into XT, and the NMOS bias line NB was rebuilt at W/L 0.4 for the same reason.
 
 Supply sensitivity of the unprotected mirrors
 ---------------------------------------------
-With plain long-channel PMOS copies and NMOS followers, the drain voltages followed VDD. From 1.08 to 1.32 V at tt, 25 C, I_B moved by 6% and the ratio I_P/I_C by 1.26%, which reads as about 2.5 C. Every PMOS copy is now cascoded from a bias line PC, and XMN2 and the three followers are self-cascoded. The ratio now moves by 0.08 to 0.09% at tt, ss and ff.
+With plain long-channel PMOS copies and NMOS followers, the drain voltages followed VDD. From 1.08 to 1.32 V at tt, 25 C, I_B moved by 6% and the ratio I_P/I_C by 1.26%, which reads as about 2.5 C. Every PMOS copy is now cascoded from a bias line PC, and XMN2 and the three followers are self-cascoded. With the trim also on cascoded PMOS copies (below), the ratio now moves by less than 0.02% at tt, ss and ff.
 
 PMOS self-cascode does not work in this kit
 -------------------------------------------
-A self-cascode PMOS (a wide, short device under the long one, gates joined) gave the long device only 15 to 35 mV of V_SD, because the short device has the higher threshold. The PMOS cascodes therefore have their own gate line PC, made by a narrow diode that carries I_B/2. NMOS self-cascodes give 90 to 130 mV and are used.
+A self-cascode PMOS (a wide, short device under the long one, gates joined) gave the long device only 15 to 35 mV of V_SD, because the short device has the higher threshold. The PMOS cascodes therefore have their own gate line PC, made by a diode of W/L 1 that carries I_B. NMOS self-cascodes give 90 to 130 mV and are used.
 
 C-side sink short of current when hot
 -------------------------------------

@@ -70,8 +70,8 @@ The plan was reviewed before design work by reading and hand calculation, with n
    * - S1
      - high
      - The DAC code found at power-up cancels a threshold mismatch in the CCO mirrors at one temperature only, because the gain error from a threshold offset scales with gm/ID. A 3% mismatch found at -40 C leaves 1.2% at 125 C, 1 to 2 C.
-     - Not built yet. The model must search at -40 C and at 125 C, hold each code over the whole sweep and report the worst error. The CCO mirrors are then sized for that, or the search is repeated in operation.
-     - temp_error in the model, not built yet.
+     - The case holds. A DC run of the CCO mirror at tt with 1 mV in series with the gate of the fixed 368-unit device moves its current by -1.18% at -40 C, -0.99% at 25 C and -0.76% at 125 C. The fix is not built yet. The model must search at -40 C and at 125 C, hold each code over the whole sweep and report the worst error, and the CCO mirrors are then sized for that, or the search is repeated in operation.
+     - temp_error in the model, not built yet. The rule is in the model's row in signoff/pending.
    * - S2
      - high
      - PMOS-input followers need V_SG of at least 0.19 V at ff, 125 C and at most about 0.5 V at ss, -40 C. The CTAT converter's low end, a follower with its input at 0 V, cannot meet both.

@@ -32,8 +32,7 @@ DECK = """* constants fit at {temp} C
 .option method=gear reltol=1e-3
 VSUP vdd 0 1.2
 XCORE vdd 0 gm gm 0 0 0 0 0 0 0 0 0 vdd ipo ico shatemp_core
-XCCOP vdd 0 ipo rsp fp shatemp_cco
-XDACP vdd 0 ipo rsp 0 0 0 0 0 vdd shatemp_dac
+XCCOP vdd 0 ipo rsp fp shatemp_cco units=400
 XCCOC vdd 0 ico rsc fc shatemp_cco
 XDACC vdd 0 ico rsc 0 0 0 0 0 vdd shatemp_dac
 XCFP fp 0 cparasitic c=25f
