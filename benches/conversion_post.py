@@ -20,6 +20,7 @@ DAC_BITS = 6
 COUNT_BITS = 15
 LOW_FRACTION = 0.2  # logic levels as a fraction of VDD
 HIGH_FRACTION = 0.8
+SUPPLY_UP = 0.95  # share of the final supply
 
 FAILURES = (RawFileError, EdgeError, ErrorInputError, ReadingError)
 
@@ -99,9 +100,13 @@ def figures(signals, die_temperature, bench):
     def above_half(name):
         return signals[name] - supply / 2
 
+    # Logic levels mean nothing while the supply ramps, and the bridged outputs
+    # pass through their unknown level there, so edges before it is up are ignored.
+    powered = time[np.argmax(supply >= SUPPLY_UP * supply[-1])]
     done = crossings(time, above_half("v(cal_done)"), 0.0, "rising")
+    done = done[done >= powered]
     if done.size == 0:
-        raise PostError("cal_done never rises")
+        raise PostError("cal_done never rises once the supply is up")
     start = done[0] + SETTLE_CYCLES * clock
     stop = time[-1]
     if start >= stop:

@@ -75,14 +75,14 @@ def bit_steps(times, words, bit):
     return steps([(time, VDD * ((word >> bit) & 1)) for time, word in zip(times, words)])
 
 
-def conversion_run(valid_times=VALID_TIMES, current_sign=1.0):
+def conversion_run(valid_times=VALID_TIMES, current_sign=1.0, ramp_glitch=False):
     corners = {
         "v(fp)": square([(0.1e-6, STOP, F_P)]),
         "v(fc)": square([(0.1e-6, 20e-6, 1.5e6), (20.2e-6, STOP, F_C)]),
         "v(vdd)": [(0.0, 0.0), (1e-6, VDD), (STOP, VDD)],
         "i(vmeas)": steps([(25e-6, 10e-6), (40e-6, 14e-6)], initial=30e-6),
         "v(cal)": steps([(2e-6, VDD), (CAL_DONE, 0.0)]),
-        "v(cal_done)": steps([(CAL_DONE, VDD)]),
+        "v(cal_done)": steps(([(0.2e-6, VDD / 2), (0.4e-6, 0.0)] if ramp_glitch else []) + [(CAL_DONE, VDD)]),
         "v(valid)": steps([change for time in valid_times
                            for change in ((time, VDD), (time + 1e-6, 0.0))]),
     }
@@ -227,3 +227,15 @@ def test_generated_constants_load(monkeypatch):
         monkeypatch.setattr(generated, name, value)
     bench = post.load_bench()
     assert bench == post.Bench(Constants(a=310.0, b=-95.0, c2=6.0, lam=1.125), 1e-6, 64)
+
+
+def test_glitch_during_supply_ramp_is_ignored(tmp_path):
+    # The bridged outputs pass their unknown level while the supply ramps. With a
+    # 0.1 us clock a phase counted from the glitch would start while CAL is high.
+    bench = post.Bench(BENCH.constants, clock_period=0.1e-6, window_cycles=80)
+    clean = tmp_path / "clean.raw"
+    glitch = tmp_path / "glitch.raw"
+    write_raw(clean, conversion_run())
+    write_raw(glitch, conversion_run(ramp_glitch=True))
+    expected = post.figures(post.read_raw(clean, post.required_vectors()), TRUE_READING, bench)
+    assert post.figures(post.read_raw(glitch, post.required_vectors()), TRUE_READING, bench) == pytest.approx(expected)
