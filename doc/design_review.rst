@@ -15,8 +15,8 @@ The plan was reviewed before design work by reading and hand calculation, with n
    * - R1
      - high
      - The kit shifts V_SG by about +31 mV (ss) and -33 mV (ff). An offset trim of the reading leaves (T - 25 C) times the shift over V_x, 4 to 6 C at 125 C.
-     - TRIM[7:0] steers binary-weighted NMOS units into the CTAT converter's resistor node, an offset on V_SG. Code 128 is no trim. The first cut gives 0.49 mV a code.
-     - The loop bench prints V_A and V_C at every corner (V_A shift +33 mV at ss and -35 mV at ff, -40 C). temp_error at ss and ff needs the model, which is not built yet.
+     - TRIM[7:0] switches binary-weighted, cascoded PMOS copies of I_B into the CTAT converter's resistor node, an offset on V_SG of about 0.4 mV a code. Code 128 is no trim.
+     - The loop bench prints V_A and V_C at every corner. V_A moves +33.5 mV (ss) and -34.5 mV (ff) at -40 C, and +31.2 mV and -31.1 mV at 125 C. temp_error at ss and ff needs the model, which is not built yet, and no block run of the trim step is in CI yet.
    * - R2
      - high
      - The PTAT path's offsets add to about 1 mV sigma on dV_SG, about 3 C at 3 sigma and 125 C after trim.
@@ -35,17 +35,17 @@ The plan was reviewed before design work by reading and hand calculation, with n
    * - R5
      - high
      - Uncascoded mirrors let the mirror ratio follow VDD, which alone uses the whole 1.0 C of supply_sensitivity.
-     - Every PMOS copy is cascoded from the line PC, and XMN2 and the followers are self-cascoded. I_P/I_C moves 0.11 to 0.18% from 1.08 to 1.32 V at 25 C.
+     - Every PMOS copy, the trim units included, is cascoded from the line PC, and XMN2 and the followers are self-cascoded. The supply bench reads 0.085 C (tt), 0.112 C (ss) and 0.179 C (ff), of which the core gives 0.016, 0.012 and 0.031 C.
      - supply_sensitivity at every corner. The supply bench prints the core and CCO parts apart.
    * - R6
      - high
      - V_C falls to about 0.1 V at ff, 1.32 V, 125 C, and PMOS flipped voltage followers cannot follow it.
-     - NMOS-input followers on replica taps with PMOS shunts (see S2). The lowest tap is 0.098 V at ff, 125 C, and the C-side sink then has 0.1 V of V_DS.
+     - NMOS-input followers on replica taps with PMOS shunts (see S2). The lowest tap is 0.097 V at ff, 125 C, and the C-side sink then has 0.1 V of V_DS.
      - conversion_counts and supply_sensitivity at ff.
    * - R7
      - medium
      - The loop gain broken at the mirror has a floor of 0.49 and can peak towards 0.69.
-     - The NMOS voltage mirror and GM carry the slow poles. Measured 0.52 to 0.57, the highest at ff, 125 C.
+     - The NMOS voltage mirror and GM carry the slow poles. The loop bench measures 0.48 to 0.54 over the three corners at -40 and 125 C.
      - cvm_stability at every corner at -40 and 125 C.
    * - R8
      - medium
@@ -75,7 +75,7 @@ The plan was reviewed before design work by reading and hand calculation, with n
    * - S2
      - high
      - PMOS-input followers need V_SG of at least 0.19 V at ff, 125 C and at most about 0.5 V at ss, -40 C. The CTAT converter's low end, a follower with its input at 0 V, cannot meet both.
-     - NMOS-input followers, each gated from a replica diode that stands on its tap (V_A, V_C or V_T), so each output sits at its tap voltage with a PMOS shunt. With 80/4 um DTMOST units the taps span 0.098 to 0.35 V. At ss, 1.08 V, -40 C the follower stack keeps 0.28 V and its PMOS source 0.46 V.
+     - NMOS-input followers, each gated from a replica diode that stands on its tap (V_A, V_C or V_T), so each output sits at its tap voltage with a PMOS shunt. With 80/4 um DTMOST units the taps span 0.097 to 0.35 V. At ss, 1.08 V, -40 C the follower stack keeps 0.28 V and its PMOS source 0.46 V.
      - conversion_counts and supply_sensitivity at ss and ff. The DC runs behind these numbers are not a bench of their own.
    * - S3
      - high
@@ -85,5 +85,5 @@ The plan was reviewed before design work by reading and hand calculation, with n
    * - S4
      - high
      - A steering error that leaves I_P and I_C connected in calibration, or a SWAP that exchanges nothing, passes every row, because the conversion bench divides out whatever code the search reached.
-     - The startup bench checks, at both temperatures, that with CAL high each CCO input carries one I_B copy in both SWAP halves (within 10% of a bench-side I_B copy). A deliberate difference between the copies that must change sides with SWAP is not built yet.
+     - The startup bench checks, at both temperatures, that with CAL high each CCO input carries one I_B copy in both SWAP halves, within 10% of a bench-side I_B copy (1.7 to 3.2% measured). A steering error fails the run. A deliberate difference between the copies that must change sides with SWAP is not built yet.
      - startup at every corner. The SWAP exchange check is listed in signoff/pending.

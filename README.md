@@ -21,7 +21,28 @@ shatemp is an on-die temperature sensor IP for a processor on IHP SG13G2. It rea
 
 ## Results
 
-RESULTS_TABLE
+The table is spec/table.md of `signoff run signoff/shatemp.toml` on commit 20a79ec (2026-12-20, run by `make test`). That run's verdict was SIGNOFF FAIL, because signoff/pending then listed the four stretch rows, which signoff prints as notes. They now stand as one project row, and nothing else changed. Every transistor figure is from the schematic with estimated wire loads, because the core is not drawn yet. The rows on the model, the logic bench and the flow are not built yet and stand in signoff/pending.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Temperature error, -40 to 125 C, after a one-point offset trim at 25 C, with mismatch, 3 sigma (model) | at most 3 |  | C |  |  |  | not measured |
+| Stretch: temperature error after the one-point trim, 3 sigma (model) | at most 1.5 |  | C |  |  |  | not measured (stretch) |
+| Temperature error before trim, reported (model) | no limit |  | C |  |  |  | not measured (stretch) |
+| Residual CCO mismatch after the full 512-cycle search, with count quantization (model on transistor-measured CCO and DAC frequencies) | at most 0.3 |  | % |  |  |  | not measured |
+| CCO mismatch before calibration, reported (transistor-measured) | no limit |  | % |  |  |  | not measured (stretch) |
+| Resolution in a 1 ms conversion, rms, quantization and .noise estimate (model) | at most 0.15 |  | C |  |  |  | not measured |
+| Thermal noise in a 1 ms conversion, rms, an estimate from .noise (model) | no limit |  | C |  |  |  | not measured (stretch) |
+| Model against a short-window transistor conversion, from that run's mean CCO period ratio | at most 0.5 |  | C |  |  |  | not measured |
+| Reading change from 1.08 to 1.32 V at 25 C (transistors) | at most 1 | 0.17867 | C | ff temp=25 | 0.084832 | 0.17867 | met on the schematic |
+| Bias 20 us after a 10 us supply ramp ends, from its final value, at -40 and 125 C (transistors, core) | at most 2 | 0.16066 | % | tt temp=125 | 0.0012019 | 0.16066 | met on the schematic |
+| CVM loop gain broken at the mirror, largest magnitude at any frequency, at -40 and 125 C (transistors, core) | at most 0.7 | 0.54353 |  | ff temp=-40 | 0.48247 | 0.54353 | met on the schematic |
+| Analog supply current during a conversion at 1.2 V, 27 C (transistors) | at most 20 | 14.296 | uA | tt | 14.296 | 14.296 | met on the schematic |
+| Whole-sensor reading at 27 C from the run's mean CCO period ratio, against the die temperature (transistors, typical) | at most 3 | 0.65477 | C | tt | 0.65477 | 0.65477 | met on the schematic |
+| Whole-sensor conversion: each counted CCO total against the run's window over its mean period (transistors, every corner) | at most 2 | 0.82309 | counts | tt | 0.29126 | 0.82309 | met on the schematic |
+| Self-checking controller bench around the model: failed checks | at most 0 |  |  |  |  |  | not measured |
+| Icarus reset test: outputs still unknown after reset | at most 0 |  |  |  |  |  | not measured |
+| Controller through the stock OpenROAD flow: worst setup or hold slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Controller through the stock OpenROAD flow: routing and DRC violations | at most 0 |  |  |  |  |  | not measured |
 
 ## Blocks
 
@@ -37,6 +58,18 @@ RESULTS_TABLE
 | shatemp_dac | cells/shatemp_dac.spice | 6-bit binary-weighted trim of CCO_C's mirror |
 | shatemp | cells/shatemp.spice | analog top, hierarchy only |
 | shatemp_ctrl | rtl/shatemp_ctrl.sv | controller, run in ngspice through d_cosim |
+
+## Benches
+
+| Bench | Deck | Figures |
+|---|---|---|
+| conversion | benches/conversion.sp, benches/conversion_post.py | whole sensor with the controller in d_cosim, short window: error_c, count_error, idd_ua |
+| supply | benches/supply.sp, benches/supply_post.py | core and CCOs at 25 C, 1.08 then 1.32 V: reading_change_c, core_change_c, cco_change_c |
+| startup | benches/startup.sp | 10 us supply ramp: settle_error_pct, end_error_pct, steer_error_pct |
+| loop | benches/loop.sp | loop broken between GD and GM: gain_peak, V_A, V_C, I_B |
+| cco (by hand) | benches/cco.sp | one CCO with its DAC: freq_hz, idd_ua |
+
+The conversion bench reads the run's mean CCO periods, divides out the nominal DAC step of the code reached and converts with the constants in shatemp/constants.py. Those are fitted at tt, 1.2 V by scripts/fit_constants.py. The conversion runs for about 27 CPU minutes a corner.
 
 ## Use
 
