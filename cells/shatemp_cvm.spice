@@ -2,7 +2,7 @@
 .subckt shatemp_cvm VDD VSS GD GM PC A B C NB
 * PMOS MIRROR
 XMP1 P1 GM VDD VDD sg13_lv_pmos w=32u l=8u ng=2 as=6.1p ad=6.1p ps=36u pd=36u ; long L for matching, unit of every I_B copy
-XMP1C GA PC P1 VDD sg13_lv_pmos w=32u l=2u ng=2 as=6.1p ad=6.1p ps=36u pd=36u ; cascode holds V_SD of XMP1 near 0.1 V, short L for little gate load on PC
+XMP1C GA PC P1 VDD sg13_lv_pmos w=32u l=2u ng=2 as=6.1p ad=6.1p ps=36u pd=36u ; cascode holds V_SD of XMP1 at 0.12 to 0.19 V, short L for little gate load on PC
 XMP2 P2 GD VDD VDD sg13_lv_pmos w=32u l=8u ng=2 as=6.1p ad=6.1p ps=36u pd=36u ; diode side through its cascode
 XMP2C GD PC P2 VDD sg13_lv_pmos w=32u l=2u ng=2 as=6.1p ad=6.1p ps=36u pd=36u
 

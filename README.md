@@ -21,7 +21,7 @@ shatemp is an on-die temperature sensor IP for a processor on IHP SG13G2. It rea
 
 ## Results
 
-The table is spec/table.md of `signoff run signoff/shatemp.toml` on commit 20a79ec (2026-12-20, run by `make test`). That run's verdict was SIGNOFF FAIL, because signoff/pending then listed the four stretch rows, which signoff prints as notes. They now stand as one project row, and nothing else changed. Every transistor figure is from the schematic with estimated wire loads, because the core is not drawn yet. The rows on the model, the logic bench and the flow are not built yet and stand in signoff/pending.
+The table is spec/table.md of the CI run (`bash .ci/run`, which calls `make test` and so `signoff run signoff/shatemp.toml`) on a clean clone of commit 81ccec9, 2026-12-20. Its verdict was SIGNOFF OPEN: the six transistor rows are met and everything that failed stands in signoff/pending. Every transistor figure is from the schematic with estimated wire loads, because the core is not drawn yet. The rows on the model, the logic bench and the flow are not built yet.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
