@@ -1,4 +1,4 @@
-RC transient for the raw file reader tests, writes rawfile_rc.raw and rawfile_rc_ascii.raw
+RC transient for the raw file reader tests, run by tests/test_rawfile.py to write rawfile_rc.raw and rawfile_rc_ascii.raw
 vsource source 0 pulse(0 1.2 0 10n 10n 240n 500n)
 vmeas source fp dc 0
 rload fp out 10k
