@@ -3,10 +3,14 @@ CVM loop gain, broken between GD and GM
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
+.include ../cells/shatemp.spice
 
 VDD vdd 0 {vdd}
 * CAL is held high, so IPO and ICO each carry one I_B copy.
-XCORE vdd 0 gd gm vdd 0 0 0 0 0 0 0 0 vdd ipo ico shatemp_core
+XFRONT vdd 0 gd gm vdd 0 0 0 0 0 0 0 0 vdd ipo ico shatemp_front
+VMP ipo ipo_cco 0
+VMC ico ico_cco 0
+XOSC vdd 0 ipo_cco ico_cco 0 0 0 0 0 vdd fp fc shatemp_osc
 
 * LOOP BREAK
 * The inductor carries the DC bias from GD to GM and opens the loop above a few Hz.
@@ -14,16 +18,10 @@ LBREAK gd gm 1e9
 CINJ gm inj 1
 VINJ inj 0 dc 0 ac 1
 
-* CCO INPUT LOADS
-VMP ipo lp 0
-VMC ico lc 0
-XLP lp lp 0 0 sg13_lv_nmos w=4u l=2u as=0.8p ad=0.8p ps=9u pd=9u
-XLC lc lc 0 0 sg13_lv_nmos w=4u l=2u as=0.8p ad=0.8p ps=9u pd=9u
-
 .control
 op
-let va = v(xcore.a)
-let vc = v(xcore.c)
+let va = v(xfront.a)
+let vc = v(xfront.c)
 let ib_ua = 1e6*(i(vmp) + i(vmc))/2
 print va vc ib_ua
 * A loop left near zero current has a gain near zero too, so the bias is checked first.

@@ -1,10 +1,9 @@
 Core start-up under a 10 us supply ramp, loaded by both CCOs
 .param vdd=1.2
-.param cal_on=0
-.param swap_on=0
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
+.include ../cells/shatemp.spice
 
 * SUPPLY
 * The DC value gives the biased operating point at full supply, the PWL the ramp.
@@ -12,20 +11,11 @@ VSUP sup 0 dc {vdd} pwl(0 0 1u 0 11u {vdd})
 RSUP sup vdd 10
 
 * SENSOR WITHOUT CONTROLLER
-XCORE vdd 0 gm gm cal swap 0 0 0 0 0 0 0 vdd ipo ico shatemp_core
-VCAL cal 0 {cal_on*vdd}
-VSWAP swap 0 {swap_on*vdd}
+.include sensor_open.inc
 * Bench-side I_B copy, the yardstick for the calibration currents
 XREF iref gm vdd vdd sg13_lv_pmos w=32u l=8u ng=2 as=6.1p ad=6.1p ps=36u pd=36u
 VREF iref iref_load 0
 XREFLOAD iref_load iref_load 0 0 sg13_lv_nmos w=4u l=2u as=0.8p ad=0.8p ps=9u pd=9u
-VMP ipo ipo_cco 0
-VMC ico ico_cco 0
-XCCOP vdd 0 ipo_cco rsp fp shatemp_cco units=400
-XCCOC vdd 0 ico_cco rsc fc shatemp_cco
-XDACC vdd 0 ico_cco rsc 0 0 0 0 0 vdd shatemp_dac
-XCFP fp 0 cparasitic c=25f
-XCFC fc 0 cparasitic c=25f
 
 .control
 * Figures cross the analyses as variables, because each analysis starts a new plot.

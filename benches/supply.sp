@@ -4,19 +4,13 @@ Reading change from 1.08 to 1.32 V, core and CCOs
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
+.include ../cells/shatemp.spice
 
 VSUP sup 0 {vsupply}
 RSUP sup vdd 10
 
 * SENSOR WITHOUT CONTROLLER
-XCORE vdd 0 gm gm 0 0 0 0 0 0 0 0 0 vdd ipo ico shatemp_core
-VMP ipo ipo_cco 0
-VMC ico ico_cco 0
-XCCOP vdd 0 ipo_cco rsp fp shatemp_cco units=400
-XCCOC vdd 0 ico_cco rsc fc shatemp_cco
-XDACC vdd 0 ico_cco rsc 0 0 0 0 0 vdd shatemp_dac
-XCFP fp 0 cparasitic c=25f
-XCFC fc 0 cparasitic c=25f
+.include sensor_open.inc
 
 .control
 * Figures cross the two runs as variables, because each run starts a new plot.

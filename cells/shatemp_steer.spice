@@ -1,4 +1,5 @@
 * Calibration steering: CAL swaps the converters' outputs for two I_B copies, SWAP exchanges the copies
+.include shatemp_logic.spice
 .subckt shatemp_steer VDD VSS GM PC CAL SWAP IP IC IPO ICO
 * DECODE
 XICAL VDD VSS CAL CALB shatemp_inv

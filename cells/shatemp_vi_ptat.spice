@@ -1,5 +1,5 @@
-* PTAT V-I converter: V_A - V_C on R_P through two NMOS-input flipped voltage followers
-.subckt shatemp_vi_ptat VDD VSS GM PC NB A C IP
+* PTAT V-I converter: V_A - V_C forced on R_P (XA to XC) through two NMOS-input flipped voltage followers
+.subckt shatemp_vi_ptat VDD VSS GM PC NB A C XA XC IP
 * TAP REPLICAS
 XMPA PA GM VDD VDD sg13_lv_pmos w=16u l=8u as=3p ad=3p ps=33u pd=33u ; I_B/2 into D1, keeps the 1:8 density with the C side
 XMPAC GAR PC PA VDD sg13_lv_pmos w=16u l=2u as=3p ad=3p ps=33u pd=33u
@@ -27,14 +27,6 @@ XMSC SC YC VDD VDD sg13_lv_pmos w=32u l=8u ng=2 as=6.1p ad=6.1p ps=36u pd=36u ; 
 XMSCC XC PC SC VDD sg13_lv_pmos w=32u l=2u ng=2 as=6.1p ad=6.1p ps=36u pd=36u
 XMKC XC NB VSS VSS sg13_lv_nmos w=19.2u l=8u ng=2 as=4.6p ad=4.6p ps=24u pd=24u ; 3 I_B, above I_B/2 + I_P (1.7 I_B at ff 125 C)
 XCYC YC VSS cap_cmim w=7u l=7u ; 75 fF, dominant pole of the follower loop
-
-* R_P
-XRP1 XA R1 VSS rppd w=1u l=40u ; six 10.5 kohm units, interleaved with R_C
-XRP2 R1 R2 VSS rppd w=1u l=40u
-XRP3 R2 R3 VSS rppd w=1u l=40u
-XRP4 R3 R4 VSS rppd w=1u l=40u
-XRP5 R4 R5 VSS rppd w=1u l=40u
-XRP6 R5 XC VSS rppd w=1u l=40u
 
 * OUTPUT
 XMOP OP YA VDD VDD sg13_lv_pmos w=32u l=8u ng=2 as=6.1p ad=6.1p ps=36u pd=36u ; copy of the shunt current I_P

@@ -16,6 +16,9 @@ from pathlib import Path
 
 import numpy
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from shatemp.netlist import includes  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 TEMPERATURES = (-40, -15, 10, 25, 40, 60, 85, 105, 125)
 WORKERS = 4
@@ -25,18 +28,11 @@ DECK = """* constants fit at {temp} C
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
-.include {root}/cells/shatemp_core.spice
-.include {root}/cells/shatemp_cco.spice
-.include {root}/cells/shatemp_dac.spice
+{cells}
 .temp {temp}
 .option method=gear reltol=1e-3
 VSUP vdd 0 1.2
-XCORE vdd 0 gm gm 0 0 0 0 0 0 0 0 0 vdd ipo ico shatemp_core
-XCCOP vdd 0 ipo rsp fp shatemp_cco units=400
-XCCOC vdd 0 ico rsc fc shatemp_cco
-XDACC vdd 0 ico rsc 0 0 0 0 0 vdd shatemp_dac
-XCFP fp 0 cparasitic c=25f
-XCFC fc 0 cparasitic c=25f
+.include {root}/benches/sensor_open.inc
 .control
 set num_threads=1
 tran 5n 30u
@@ -49,7 +45,7 @@ meas tran tc trig v(fc) val=0.6 rise=1 td=8u targ v(fc) val=0.6 rise=21 td=8u
 
 def frequencies(temp, folder):
     deck = folder / f"fit_{temp}.sp"
-    deck.write_text(DECK.format(temp=temp, root=ROOT))
+    deck.write_text(DECK.format(temp=temp, root=ROOT, cells=includes()))
     run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
                          env=dict(os.environ, PDK="ihp-sg13g2", SPICE_USERINIT_DIR=str(folder)))
     found = dict(re.findall(r"(?m)^(tp|tc)\s*=\s*(\S+)", run.stdout))
