@@ -27,9 +27,4 @@ XMSP2 SENSE VSS SP1 VDD sg13_lv_pmos w=0.15u l=10u as=0.07p ad=0.07p ps=1.2u pd=
 XMSD SENSE NB VSS VSS sg13_lv_nmos w=16u l=2u ng=2 as=3.8p ad=3.8p ps=21u pd=21u ; W/L twenty times XMNB, overrides the pull-up once I_B flows
 XMSU GD SENSE VSS VSS sg13_lv_nmos w=0.3u l=1u as=0.14p ad=0.14p ps=1.5u pd=1.5u ; pulls the mirror on at power-up, small for low leakage
 XMSUC PC SENSE VSS VSS sg13_lv_nmos w=0.3u l=1u as=0.14p ad=0.14p ps=1.5u pd=1.5u ; the cascode line has no current before I_B does
-
-* WIRE LOADS
-XCGD GD VSS cparasitic c=20f
-XCA A VSS cparasitic c=10f
-XCC C VSS cparasitic c=10f
 .ends shatemp_cvm
