@@ -42,6 +42,7 @@ def header(corner, seed):
     cap = corner.get("cap", "typ")
     return "\n".join([
         f".lib {MODELS}/cornerMOSlv.lib mos_{corner['process']}_mismatch",
+        f".lib {MODELS}/cornerMOShv.lib mos_{corner['process']}_mismatch",
         f".lib {MODELS}/cornerRES.lib res_{RESISTOR_CORNER[res]}_mismatch",
         f".lib {MODELS}/cornerCAP.lib cap_{cap}",
         f".option seed={seed}",
