@@ -16,6 +16,9 @@ RSUP sup vdd 10
 XREF iref gm vdd vdd sg13_lv_pmos w=32u l=8u ng=2 as=6.1p ad=6.1p ps=36u pd=36u
 VREF iref iref_load 0
 XREFLOAD iref_load iref_load 0 0 sg13_lv_nmos w=4u l=2u as=0.8p ad=0.8p ps=9u pd=9u
+* Marker: a small extra current on the first calibration copy, which SWAP must move to the other CCO
+.param mark=0
+IMARK 0 xfront.xsteer.ib1 {mark}
 
 .control
 * Figures cross the analyses as variables, because each analysis starts a new plot.
@@ -56,6 +59,24 @@ end
 echo steer_error_pct = $steer_error
 if $steer_error > 10
   echo "Error: with CAL high a CCO input does not carry one I_B copy"
+end
+
+* SWAP EXCHANGE
+* 20 nA on the first copy must follow it from IPO to ICO, so the difference of the two
+* inputs changes sign and keeps its size; swap_exchange is 1 for a complete exchange.
+alterparam mark = 20n
+alterparam swap_on = 0
+reset
+op
+let split_low = i(vmp) - i(vmc)
+set split_low = $&split_low
+alterparam swap_on = 1
+reset
+op
+let swap_exchange = (i(vmc) - i(vmp) + $split_low)/40n
+print swap_exchange
+if (swap_exchange < 0.8) | (swap_exchange > 1.2)
+  echo "Error: SWAP does not move the marked calibration copy from one CCO to the other"
 end
 .endc
 .end

@@ -16,43 +16,37 @@ XIN5 DN5 D5 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.9
 XIP5 DN5 D5 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * BINARY WEIGHTS
-* Every weight is built from the 0.15u x 20u segment of the CCO mirror, in series
-* for the low bits and in parallel for the high bits, so it tracks the fixed
-* 368 units over corners. Areas are set for 0.5 LSB of 3-sigma DNL at the code-32 carry.
-* The three low weights use 80 um segments, four to a 20 um segment, to save
-* simulation time. Their tracking error is a few percent of at most 4 LSB.
+* Every weight is built from the 0.3u x 40u finger of the CCO mirror (16 LSB), in series for
+* the low bits and in parallel for the high bits, so it tracks the fixed 368 units over corners.
+* Areas are set for 0.5 LSB of 3-sigma DNL at the code-32 carry, not scaled with the mirror,
+* because every square micron here slows the CCO_C input after a chopping exchange.
+* The two low weights use 160 um segments, four to a 40 um finger, to save simulation time.
 * weight 1: 1 finger, 4 long segments in series
-XW0_1 T0 G S0_1 VSS sg13_lv_nmos w=0.15u l=80u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; 48 um2 in all
-XW0_2 S0_1 G S0_2 VSS sg13_lv_nmos w=0.15u l=80u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XW0_3 S0_2 G S0_3 VSS sg13_lv_nmos w=0.15u l=80u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XW0_4 S0_3 G VSS VSS sg13_lv_nmos w=0.15u l=80u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XW0_1 T0 G S0_1 VSS sg13_lv_nmos w=0.3u l=160u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; 1 LSB, 192 um2
+XW0_2 S0_1 G S0_2 VSS sg13_lv_nmos w=0.3u l=160u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XW0_3 S0_2 G S0_3 VSS sg13_lv_nmos w=0.3u l=160u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XW0_4 S0_3 G VSS VSS sg13_lv_nmos w=0.3u l=160u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * weight 2: 1 finger, 2 long segments in series
-XW1_1 T1 G S1_1 VSS sg13_lv_nmos w=0.15u l=80u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XW1_2 S1_1 G VSS VSS sg13_lv_nmos w=0.15u l=80u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-* weight 4: 2 fingers, 2 long segments in series
-XW2_1 T2 G S2_1 VSS sg13_lv_nmos w=0.3u l=80u ng=2 as=0.102p ad=0.057p ps=1.96u pd=1.06u
-XW2_2 S2_1 G VSS VSS sg13_lv_nmos w=0.3u l=80u ng=2 as=0.102p ad=0.057p ps=1.96u pd=1.06u
-* weight 8: 3 fingers, 6 in series
-XW3_1 T3 G S3_1 VSS sg13_lv_nmos w=0.45u l=20u ng=3 as=0.108p ad=0.108p ps=2.04u pd=2.04u ; 54 um2 in all
-XW3_2 S3_1 G S3_2 VSS sg13_lv_nmos w=0.45u l=20u ng=3 as=0.108p ad=0.108p ps=2.04u pd=2.04u
-XW3_3 S3_2 G S3_3 VSS sg13_lv_nmos w=0.45u l=20u ng=3 as=0.108p ad=0.108p ps=2.04u pd=2.04u
-XW3_4 S3_3 G S3_4 VSS sg13_lv_nmos w=0.45u l=20u ng=3 as=0.108p ad=0.108p ps=2.04u pd=2.04u
-XW3_5 S3_4 G S3_5 VSS sg13_lv_nmos w=0.45u l=20u ng=3 as=0.108p ad=0.108p ps=2.04u pd=2.04u
-XW3_6 S3_5 G VSS VSS sg13_lv_nmos w=0.45u l=20u ng=3 as=0.108p ad=0.108p ps=2.04u pd=2.04u
-* weight 16: 6 fingers, 6 in series
-XW4_1 T4 G S4_1 VSS sg13_lv_nmos w=0.9u l=20u ng=6 as=0.216p ad=0.171p ps=4.08u pd=3.18u ; 108 um2 in all
-XW4_2 S4_1 G S4_2 VSS sg13_lv_nmos w=0.9u l=20u ng=6 as=0.216p ad=0.171p ps=4.08u pd=3.18u
-XW4_3 S4_2 G S4_3 VSS sg13_lv_nmos w=0.9u l=20u ng=6 as=0.216p ad=0.171p ps=4.08u pd=3.18u
-XW4_4 S4_3 G S4_4 VSS sg13_lv_nmos w=0.9u l=20u ng=6 as=0.216p ad=0.171p ps=4.08u pd=3.18u
-XW4_5 S4_4 G S4_5 VSS sg13_lv_nmos w=0.9u l=20u ng=6 as=0.216p ad=0.171p ps=4.08u pd=3.18u
-XW4_6 S4_5 G VSS VSS sg13_lv_nmos w=0.9u l=20u ng=6 as=0.216p ad=0.171p ps=4.08u pd=3.18u
-* weight 32: 12 fingers, 6 in series
-XW5_1 T5 G S5_1 VSS sg13_lv_nmos w=1.8u l=20u ng=12 as=0.387p ad=0.342p ps=7.26u pd=6.36u ; 216 um2 in all
-XW5_2 S5_1 G S5_2 VSS sg13_lv_nmos w=1.8u l=20u ng=12 as=0.387p ad=0.342p ps=7.26u pd=6.36u
-XW5_3 S5_2 G S5_3 VSS sg13_lv_nmos w=1.8u l=20u ng=12 as=0.387p ad=0.342p ps=7.26u pd=6.36u
-XW5_4 S5_3 G S5_4 VSS sg13_lv_nmos w=1.8u l=20u ng=12 as=0.387p ad=0.342p ps=7.26u pd=6.36u
-XW5_5 S5_4 G S5_5 VSS sg13_lv_nmos w=1.8u l=20u ng=12 as=0.387p ad=0.342p ps=7.26u pd=6.36u
-XW5_6 S5_5 G VSS VSS sg13_lv_nmos w=1.8u l=20u ng=12 as=0.387p ad=0.342p ps=7.26u pd=6.36u
+XW1_1 T1 G S1_1 VSS sg13_lv_nmos w=0.3u l=160u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; 96 um2
+XW1_2 S1_1 G VSS VSS sg13_lv_nmos w=0.3u l=160u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* weight 4: 1 finger, 4 in series
+XW2_1 T2 G S2_1 VSS sg13_lv_nmos w=0.3u l=40u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; 48 um2
+XW2_2 S2_1 G S2_2 VSS sg13_lv_nmos w=0.3u l=40u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XW2_3 S2_2 G S2_3 VSS sg13_lv_nmos w=0.3u l=40u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XW2_4 S2_3 G VSS VSS sg13_lv_nmos w=0.3u l=40u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* weight 8: 2 fingers, 4 in series
+XW3_1 T3 G S3_1 VSS sg13_lv_nmos w=0.6u l=40u ng=2 as=0.204p ad=0.204p ps=2.56u pd=2.56u ; 96 um2
+XW3_2 S3_1 G S3_2 VSS sg13_lv_nmos w=0.6u l=40u ng=2 as=0.204p ad=0.204p ps=2.56u pd=2.56u
+XW3_3 S3_2 G S3_3 VSS sg13_lv_nmos w=0.6u l=40u ng=2 as=0.204p ad=0.204p ps=2.56u pd=2.56u
+XW3_4 S3_3 G VSS VSS sg13_lv_nmos w=0.6u l=40u ng=2 as=0.204p ad=0.204p ps=2.56u pd=2.56u
+* weight 16: 3 fingers, 3 in series
+XW4_1 T4 G S4_1 VSS sg13_lv_nmos w=0.9u l=40u ng=3 as=0.306p ad=0.306p ps=3.84u pd=3.84u ; 108 um2
+XW4_2 S4_1 G S4_2 VSS sg13_lv_nmos w=0.9u l=40u ng=3 as=0.306p ad=0.306p ps=3.84u pd=3.84u
+XW4_3 S4_2 G VSS VSS sg13_lv_nmos w=0.9u l=40u ng=3 as=0.306p ad=0.306p ps=3.84u pd=3.84u
+* weight 32: 6 fingers, 3 in series
+XW5_1 T5 G S5_1 VSS sg13_lv_nmos w=1.8u l=40u ng=6 as=0.612p ad=0.612p ps=7.68u pd=7.68u ; 216 um2, as before, so the CCO_C input keeps its settling
+XW5_2 S5_1 G S5_2 VSS sg13_lv_nmos w=1.8u l=40u ng=6 as=0.612p ad=0.612p ps=7.68u pd=7.68u
+XW5_3 S5_2 G VSS VSS sg13_lv_nmos w=1.8u l=40u ng=6 as=0.612p ad=0.612p ps=7.68u pd=7.68u
 
 * STEERING
 * An idle weight is steered to VDD instead of being opened, so its drain never
