@@ -1,13 +1,20 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
+SEED ?= 7
+SAMPLES ?= 10
+JOBS ?= 4
 BUILD := build
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+MC_DECKS := $(wildcard benches/mc/*.sp)
 
 RTL_SOURCES := rtl/shatemp_ctrl.sv rtl/shatemp_ctrl_cosim.sv
+CORE_GDS := $(BUILD)/layout/shatemp_core.gds
+CORE_SOURCES := scripts/draw_core.py scripts/core_pcells.py cells/shatemp_core.spice cells/shatemp_cvm.spice \
+	cells/shatemp_dtmost.spice cells/shatemp_res.spice
 
-.PHONY: all rtl test pytest signoff typ constants gmid clean
+.PHONY: all rtl gds core test pytest signoff typ corners mc dtmost constants gmid clean
 
-all: rtl
+all: rtl gds
 
 # CONTROLLER FOR D_COSIM
 rtl: $(BUILD)/rtl/shatemp_ctrl.vvp
@@ -16,13 +23,23 @@ $(BUILD)/rtl/shatemp_ctrl.vvp: $(RTL_SOURCES)
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ -s shatemp_ctrl_cosim $(RTL_SOURCES)
 
+# DRAWN CORE
+gds: $(CORE_GDS)
+
+$(CORE_GDS): $(CORE_SOURCES)
+	$(PYTHON) scripts/draw_core.py
+
+core: gds
+	$(PYTHON) scripts/draw_core.py --png doc/layout/shatemp_core.png
+	$(SIGNOFF) run signoff/shatemp_core.toml
+
 # TESTS AND SIGN-OFF
 test: pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl gds
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \
@@ -31,8 +48,22 @@ signoff: rtl
 	@cat signoff/pending
 
 # WHOLE SENSOR AT 27 C
-typ: rtl
+typ: rtl gds
 	$(SIGNOFF) sim signoff/shatemp.toml conversion --corner tt
+
+# RECORDS OUTSIDE CI
+corners: rtl gds
+	$(PYTHON) scripts/corners.py --jobs $(JOBS) --record doc/records/corners.md
+
+mc:
+	@for deck in $(MC_DECKS); do \
+		name=$$(basename $$deck .sp); \
+		$(PYTHON) scripts/mc.py --seed $(SEED) --samples $(SAMPLES) --corner tt,ss,ff --jobs $(JOBS) \
+			--record doc/records/mc_$$name.md $$deck || exit 1; \
+	done
+
+dtmost:
+	$(PYTHON) scripts/dtmost_reading.py --record doc/records/dtmost_reading.md
 
 # GENERATORS
 constants:

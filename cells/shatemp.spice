@@ -8,10 +8,6 @@ XSTEER VDD VSS GM PC CAL SWAP IP IC IPO ICO shatemp_steer
 
 * WIRE LOADS
 XCGM GM VSS cparasitic c=50f
-* Estimated loads inside the core, until it is drawn
-XCGD GD VSS cparasitic c=20f
-XCA A VSS cparasitic c=10f
-XCC C VSS cparasitic c=10f
 .ends shatemp_front
 
 * CCO_P has no DAC, so its mirror takes the 400 units of CCO_C at code 32.
