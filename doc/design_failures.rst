@@ -34,3 +34,15 @@ A self-cascode PMOS (a wide, short device under the long one, gates joined) gave
 C-side sink short of current when hot
 -------------------------------------
 The C-side follower's sink was 1.75 I_B, but I_P reaches 1.7 I_B at ff, 125 C. The shunt then had nothing left to regulate with, and XC rose 1.5 mV above its partner. The sink is now 3 I_B.
+
+I_B drifting with the NMOS mirror's drain voltages
+--------------------------------------------------
+In the first cut I_B rose from 0.742 to 0.823 uA between -40 and 125 C at tt (+660 ppm/K), although dV_SG over R_SIL is flat to 0.3 % by the kit's models. XMN1 is a diode, so its V_DS is its V_GS (0.26 V cold, 0.13 V hot), while the self-cascode held XMN2 at 85 to 150 mV. The kit's NMOS shifts V_GS by 20 to 48 mV per volt of V_DS even at L = 10 um, so V_B - V_A moved by 4.7 mV over the range. A self-cascode on both sides did not help, because the diode-connected upper device of XMN1 falls out of saturation when hot. XMN2C is now gated from a replica stack (XMP3, XMN3C, XMN3 on its own DTMOST unit D_R), which holds XMN2's drain at XMN1's drain voltage. At ss, 1.08 V, -40 C there is no headroom for that, and XMN2C runs in triode, which leaves ss at 82 ppm/K.
+
+Start-up pull-down leaking from GD when hot
+-------------------------------------------
+The 0.3/1 um start-up NMOS on GD drew 3.8 nA at tt, 125 C and 17.7 nA at ff, 125 C with its gate at 2 mV. That current leaves the diode side of the PMOS mirror without passing XMN2, so V_B rose above V_A by about 0.8 mV at ff, 125 C. Two stacked 0.3/2 um devices leaked less but made the start-up so weak that the bias at ss, 125 C was still 2 % low 20 us after the ramp. The pull-down is now a 4/1 um thick-oxide NMOS, which leaks nothing measurable, and the detector XMSD is four times smaller, so the start-up holds until I_B is well up (0.04 to 0.15 % at 20 us).
+
+CCO_C input too slow with the DAC scaled with the mirror
+--------------------------------------------------------
+With XIN, XFIX and every DAC weight four times larger, the CCO_C input node carried about 2600 um2 of gate. After a step from I_P to I_C at ff, 125 C the period was still 11.5 % short 4 us later and 0.8 % short 16 us later. The DAC now uses the mirror's 0.3/40 um finger at about its old area (756 um2), because its DNL, not the chopping residual, sets its size. The same step now leaves 2.6 to 2.9 % after 4 us and 0.11 to 0.12 % after 16 us at tt, ss and ff.

@@ -24,13 +24,14 @@ BENCHES = {
     "trim": ["--at", "temp=-40,25,125", "--at", f"vdd={SUPPLIES}"],
     "conversion": ["--at", "temp=-40,125", "--at", f"vdd={SUPPLIES}"],
 }
-RUN_LINE = re.compile(r"^(\w+) (tt|ss|ff)((?: \w+=[-\d.e+]+)*): (.*)$")
+RUN_LINE = re.compile(r"^(\w+) (\w+)((?: \w+=[-\d.e+]+)*): (.*)$")
 FIGURE = re.compile(r"(\w+)=([^,]+)")
 
 
-def run(bench, jobs):
-    command = ["signoff", "sim", CONFIG, bench, "--corner", CORNERS, *BENCHES[bench],
-               "-j", str(jobs), "--out", f"build/corners/{bench}"]
+def run(bench, jobs, config=CONFIG, corners=CORNERS, conditions=None, out="build/corners"):
+    conditions = BENCHES[bench] if conditions is None else conditions
+    command = ["signoff", "sim", str(config), bench, "--corner", corners, *conditions,
+               "-j", str(jobs), "--out", f"{out}/{bench}"]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     rows = []
     for line in result.stdout.splitlines():
