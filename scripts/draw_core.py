@@ -81,10 +81,10 @@ DTMOST = [
 ]
 
 # R_P and R_C interleaved, dummy units (D) at both ends.
-R_PC = {"items": resistor_array({"P": resistor("rppd", 1, 40), "C": resistor("rppd", 1, 40, 5), "D": resistor("rppd", 1, 40)},
-                                "D PCCP PCCP PCCP D",
+R_PC = {"items": resistor_array({"P": resistor("rppd", 2, 80), "C": resistor("rppd", 2, 80), "D": resistor("rppd", 2, 80)},
+                                "D CCCPCCCCPCCCCPCCCPCCCCPCCCCPCCC D",
                                 {"P": ["XA", "R1", "R2", "R3", "R4", "R5", "XC"],
-                                 "C": ["XT", "RC1", "RC2", "RC3", "RC4", "RC5", "VSS"]})}
+                                 "C": ["XT", *(f"RC{n}" for n in range(1, 25)), "VSS"]})}
 
 # NMOS voltage mirror and the cascode pair (XMN2C with its replica XMN3C), each ABBA.
 NMOS_MIRROR = {"items": [tap("ptap1", 10, "VSS"),
