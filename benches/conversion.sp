@@ -6,8 +6,9 @@ Whole sensor with its controller, short window, supply ramp then reset release
 .include ../cells/shatemp.spice
 .include conversion_lambda.inc
 
-* Frequencies agree within 0.02% with reltol=1e-4 at a third of the CPU time.
-.option reltol=1e-3
+* At reltol=3e-3 error_c and count_error agree within 0.01 C and 0.02 counts with reltol=1e-3
+* (tt), at three quarters of the CPU time.
+.option reltol=3e-3
 
 * SUPPLY
 * The analog supply ramps in 10 us, and VMEAS carries only the IP's current.

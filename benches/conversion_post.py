@@ -12,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from shatemp.edges import EdgeError, check_waveform, crossings, mean_period  # noqa: E402
 from shatemp.errors import ErrorInputError, reading_error, worst_error  # noqa: E402
 from shatemp.rawfile import RawFileError, read_raw  # noqa: E402
-from shatemp.reading import Constants, ReadingError, ratio, temperature  # noqa: E402
+from shatemp.reading import DAC_STEP, Constants, ReadingError, ratio, temperature  # noqa: E402
 
 RAW_NAME = "conversion.raw"
 SETTLE_CYCLES = 20  # after the first rising edge of cal_done
@@ -34,6 +34,7 @@ class Bench:
     constants: Constants
     clock_period: float
     window_cycles: int
+    dac_step: float = DAC_STEP  # CCO_C frequency step per DAC code
 
     def __post_init__(self):
         if not isinstance(self.clock_period, Real) or not self.clock_period > 0:
@@ -47,14 +48,14 @@ def load_bench():
 
     try:
         values = {name: getattr(generated, name) for name in
-                  ("A", "B", "C2", "LAMBDA", "CLOCK_PERIOD", "WINDOW_CYCLES")}
+                  ("A", "B", "C2", "LAMBDA", "CLOCK_PERIOD", "WINDOW_CYCLES", "DAC_FREQUENCY_STEP")}
     except AttributeError as error:
         raise PostError(f"shatemp/constants.py is incomplete: {error}") from None
     missing = [name for name, value in values.items() if value is None]
     if missing:
         raise PostError(f"shatemp/constants.py is still the placeholder ({', '.join(missing)} unset)")
     constants = Constants(a=values["A"], b=values["B"], c2=values["C2"], lam=values["LAMBDA"])
-    return Bench(constants, values["CLOCK_PERIOD"], values["WINDOW_CYCLES"])
+    return Bench(constants, values["CLOCK_PERIOD"], values["WINDOW_CYCLES"], values["DAC_FREQUENCY_STEP"])
 
 
 def required_vectors():
@@ -121,7 +122,7 @@ def figures(signals, die_temperature, bench):
     f_p = 1 / mean_period(time, above_half("v(fp)"), 0.0, start, stop)
     f_c = 1 / mean_period(time, above_half("v(fc)"), 0.0, start, stop)
     code = logic_word(signals, "dac", DAC_BITS, stop)
-    mu = ratio(f_p, f_c, code, bench.constants.lam)
+    mu = ratio(f_p, f_c, code, bench.constants.lam, bench.dac_step)
     error_c = reading_error([temperature(mu, bench.constants)], [die_temperature])
 
     # Counts are read half a clock after valid rises, when the word is stable.

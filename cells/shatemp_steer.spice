@@ -1,11 +1,14 @@
-* Calibration steering: CAL swaps the converters' outputs for two I_B copies, SWAP exchanges the copies
+* Calibration steering: CAL swaps the converters' outputs for two I_B copies, SWAP exchanges the copies,
+* and SWAPV passes SWAP to the converters only outside calibration
 .include shatemp_logic.spice
-.subckt shatemp_steer VDD VSS GM PC CAL SWAP IP IC IPO ICO
+.subckt shatemp_steer VDD VSS GM PC CAL SWAP IP IC IPO ICO SWAPV
 * DECODE
 XICAL VDD VSS CAL CALB shatemp_inv
 XISWAP VDD VSS SWAP SWAPB shatemp_inv
 XNDIRECT VDD VSS CAL SWAPB ONE_TO_P shatemp_nand2
 XNCROSS VDD VSS CAL SWAP ONE_TO_C shatemp_nand2
+* The converters' outputs are dumped in calibration, so their own exchange waits for conversion.
+XNSWAPV VDD VSS CAL SWAPB SWAPV shatemp_nor2
 
 * CALIBRATION COPIES
 * Their gates are switched off outside calibration to save 2 I_B.

@@ -2,7 +2,7 @@ from dataclasses import dataclass
 import math
 from numbers import Integral, Real
 
-DAC_STEP = 0.0025  # CCO_C gain per DAC code
+DAC_STEP = 0.0025  # CCO_C mirror gain per DAC code; its frequency step is smaller and measured
 DAC_CENTRE = 32
 DAC_CODES = 64
 
@@ -33,20 +33,22 @@ def _frequency(value, label):
     return float(value)
 
 
-def untrimmed_frequency(f_c, code):
-    """CCO_C frequency with the nominal DAC gain of the code divided out."""
+def untrimmed_frequency(f_c, code, step=DAC_STEP):
+    """CCO_C frequency with the DAC's frequency step for the code divided out."""
     f_c = _frequency(f_c, "f_c")
+    if isinstance(step, bool) or not isinstance(step, Real) or not 0 < step < 1 / DAC_CODES:
+        raise ReadingError(f"DAC step {step!r} is not a small positive fraction")
     if isinstance(code, bool) or not isinstance(code, Integral) or not 0 <= code < DAC_CODES:
         raise ReadingError(f"DAC code {code!r} is not an integer from 0 to {DAC_CODES - 1}")
-    return f_c / (1 + (int(code) - DAC_CENTRE) * DAC_STEP)
+    return f_c / (1 + (int(code) - DAC_CENTRE) * step)
 
 
-def ratio(f_p, f_c, code, lam):
+def ratio(f_p, f_c, code, lam, step=DAC_STEP):
     """mu = f_p / (f_p + lam * f_c), with f_c untrimmed."""
     f_p = _frequency(f_p, "f_p")
     if not isinstance(lam, Real) or not math.isfinite(lam) or lam <= 0:
         raise ReadingError(f"lambda must be a positive number, not {lam!r}")
-    return f_p / (f_p + lam * untrimmed_frequency(f_c, code))
+    return f_p / (f_p + lam * untrimmed_frequency(f_c, code, step))
 
 
 def temperature(mu, constants):

@@ -222,11 +222,12 @@ def test_placeholder_constants_fail(monkeypatch):
 
 
 def test_generated_constants_load(monkeypatch):
-    values = {"A": 310.0, "B": -95.0, "C2": 6.0, "LAMBDA": 1.125, "CLOCK_PERIOD": 1e-6, "WINDOW_CYCLES": 64}
+    values = {"A": 310.0, "B": -95.0, "C2": 6.0, "LAMBDA": 1.125, "CLOCK_PERIOD": 1e-6, "WINDOW_CYCLES": 64,
+              "DAC_FREQUENCY_STEP": 0.0021}
     for name, value in values.items():
         monkeypatch.setattr(generated, name, value)
     bench = post.load_bench()
-    assert bench == post.Bench(Constants(a=310.0, b=-95.0, c2=6.0, lam=1.125), 1e-6, 64)
+    assert bench == post.Bench(Constants(a=310.0, b=-95.0, c2=6.0, lam=1.125), 1e-6, 64, 0.0021)
 
 
 def test_glitch_during_supply_ramp_is_ignored(tmp_path):

@@ -6,6 +6,14 @@ from shatemp.reading import Constants, ReadingError, ratio, reading, temperature
 CONSTANTS = Constants(a=300.0, b=-100.0, c2=8.0, lam=1.0)
 
 
+def test_untrimmed_frequency_with_measured_step():
+    assert untrimmed_frequency(2.042e6, 42, step=0.0021) == pytest.approx(2.0e6, rel=1e-12)
+    assert untrimmed_frequency(1.958e6, 22, step=0.0021) == pytest.approx(2.0e6, rel=1e-12)
+    for step in (0, -0.0021, 0.05, True, "0.0021"):
+        with pytest.raises(ReadingError):
+            untrimmed_frequency(2.0e6, 40, step=step)
+
+
 def test_untrimmed_frequency():
     assert untrimmed_frequency(2.1e6, 52) == pytest.approx(2.0e6, rel=1e-12)
     assert untrimmed_frequency(1.9e6, 12) == pytest.approx(2.0e6, rel=1e-12)
