@@ -12,7 +12,7 @@ XMJT JT GM VDD VDD sg13_lv_pmos w=24u l=8u ng=3 as=5.76p ad=5.76p ps=33.44u pd=3
 XMJTC T PC JT VDD sg13_lv_pmos w=24u l=2u ng=3 as=5.76p ad=5.76p ps=33.44u pd=33.44u
 
 * T SIDE, DEVICE 1
-XMPT1 PT1 GM VDD VDD sg13_lv_pmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u ; I_B/4, low enough that the shunt never starves
+XMPT1 PT1 GM VDD VDD sg13_lv_pmos w=16u l=16u as=5.44p ad=5.44p ps=33.4u pd=33.4u ; I_B/4, low enough that the shunt never starves
 XMPCT1 TT1 PC PT1 VDD sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMMT1 DT1 GT UT1 VSS sg13_lv_nmos w=2u l=24u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; W/L 1/12 keeps V_DS above 5 U_T at ff 125 C in both roles
 XMMCT1 TT1 GT DT1 VSS sg13_lv_nmos w=40u l=2u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u ; self-cascode
@@ -24,7 +24,7 @@ XSYT1N TT1 SWAP YT VSS sg13_lv_nmos w=0.65u l=0.13u as=0.221p ad=0.221p ps=1.98u
 XSYT1P TT1 SWAPB YT VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * T SIDE, DEVICE 2
-XMPT2 PT2 GM VDD VDD sg13_lv_pmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMPT2 PT2 GM VDD VDD sg13_lv_pmos w=16u l=16u as=5.44p ad=5.44p ps=33.4u pd=33.4u
 XMPCT2 TT2 PC PT2 VDD sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMMT2 DT2 GT UT2 VSS sg13_lv_nmos w=2u l=24u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMMCT2 TT2 GT DT2 VSS sg13_lv_nmos w=40u l=2u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
@@ -45,7 +45,7 @@ XSS2 ST2 SWAPB HS VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.
 XSO2 ST2 SWAP HO VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMSTC XT PC HS VDD sg13_lv_pmos w=32u l=2u ng=2 as=10.88p ad=6.08p ps=65.36u pd=32.76u
 XMOTC IC PC HO VDD sg13_lv_pmos w=32u l=2u ng=2 as=10.88p ad=6.08p ps=65.36u pd=32.76u
-XMADD PADD GM VDD VDD sg13_lv_pmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u ; matches XMPT1 and XMPT2
+XMADD PADD GM VDD VDD sg13_lv_pmos w=16u l=16u as=5.44p ad=5.44p ps=33.4u pd=33.4u ; matches XMPT1 and XMPT2
 XMADDC IC PC PADD VDD sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XCYT YT VSS cap_cmim w=7u l=7u ; 75 fF, dominant pole of the follower loop
 .ends shatemp_vi_ctat
