@@ -12,7 +12,7 @@ CORE_GDS := $(BUILD)/layout/shatemp_core.gds
 CORE_SOURCES := scripts/draw_core.py scripts/core_pcells.py cells/shatemp_core.spice cells/shatemp_cvm.spice \
 	cells/shatemp_dtmost.spice cells/shatemp_res.spice
 
-.PHONY: all rtl gds core test pytest signoff typ corners mc dtmost constants gmid clean
+.PHONY: all rtl gds core test pytest signoff typ corners crossings mc dtmost constants gmid clean
 
 all: rtl gds
 
@@ -54,6 +54,9 @@ typ: rtl gds
 # RECORDS OUTSIDE CI
 corners: rtl gds
 	$(PYTHON) scripts/corners.py --jobs $(JOBS) --record doc/records/corners.md
+
+crossings: rtl gds
+	$(PYTHON) scripts/crossings.py --jobs $(JOBS) --record doc/records/crossings.md
 
 mc:
 	@for deck in $(MC_DECKS); do \

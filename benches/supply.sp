@@ -17,11 +17,11 @@ RSUP sup vdd 10
 foreach supply 1.08 1.32
   alterparam vsupply = $supply
   reset
-  tran 5n 30u
+  tran 5n 24u
   meas tran tp trig v(fp) val=0.6 rise=1 td=8u targ v(fp) val=0.6 rise=21 td=8u
   meas tran tc trig v(fc) val=0.6 rise=1 td=8u targ v(fc) val=0.6 rise=21 td=8u
-  meas tran ip avg i(vmp) from=8u to=30u
-  meas tran ic avg i(vmc) from=8u to=30u
+  meas tran ip avg i(vmp) from=8u to=24u
+  meas tran ic avg i(vmc) from=8u to=24u
   let fp = 20/tp
   let fc = 20/tc
   if $supply < 1.2

@@ -3,7 +3,7 @@
 XCORE VDD VSS GD GM PC NB A C T XA XC XT shatemp_core
 XPTAT VDD VSS GM PC NB SWAPV A C XA XC IP shatemp_vi_ptat
 XCTAT VDD VSS GM PC SWAPV T XT IC shatemp_vi_ctat
-XTRIM VDD VSS GM PC XT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 TRIM7 shatemp_trim
+XTRIM VDD VSS GM PC NB XT IC TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 TRIM7 shatemp_trim
 XSTEER VDD VSS GM PC CAL SWAP IP IC IPO ICO SWAPV shatemp_steer
 
 * WIRE LOADS

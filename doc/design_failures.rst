@@ -46,3 +46,11 @@ The 0.3/1 um start-up NMOS on GD drew 3.8 nA at tt, 125 C and 17.7 nA at ff, 125
 CCO_C input too slow with the DAC scaled with the mirror
 --------------------------------------------------------
 With XIN, XFIX and every DAC weight four times larger, the CCO_C input node carried about 2600 um2 of gate. After a step from I_P to I_C at ff, 125 C the period was still 11.5 % short 4 us later and 0.8 % short 16 us later. The DAC now uses the mirror's 0.3/40 um finger at about its old area (756 um2), because its DNL, not the chopping residual, sets its size. The same step now leaves 2.6 to 2.9 % after 4 us and 0.11 to 0.12 % after 16 us at tt, ss and ff.
+
+Trim voltage following I_B
+--------------------------
+The first trim injected I_B copies into R_C's top node, so the injected voltage followed I_B times R_C, about +420 ppm/K by the kit's models, and code 128 already stood at 51 mV. At the codes that ss needs it moved by 1 to 3 mV over -40 to 125 C. The trim is now bipolar, and its unit current comes from its own reference: two DTMOST units at a density ratio of 8 drive R_PTAT (4 rppd units) and R_CTAT (13 units), so the current is (V_SG + 3.25 dV_SG)/R on the same resistor type as R_C. At ±33 mV the injected voltage now moves by 0.47 to 0.48 mV at tt, 0.52 mV at ss, and 0.41 and 0.91 mV at ff, against the 0.3 mV that the budget allows. A 12 to 4 ratio was worse (0.48 and 0.69 mV at tt, 0.58 and 1.29 mV at ff). What is left at tt is the reference's curvature, 0.34 mV between 25 C and the ends, which no resistor ratio removes, and the sourcing half loses headroom at ff, 125 C.
+
+Trim decode slowing every transient bench
+-----------------------------------------
+With a NAND and an inverter for every bit on both sides, the bipolar trim held about 240 transistors, and a 6 us transient of the sensor without its controller took 45 % longer than with the first trim (101 s against 70 s, run side by side). The positive units now pass two series NMOS switches, one on TRIM7 and one on the bit, which need no decode, and the same run takes 90 s. An NMOS dump on the negative side's middle nodes was tried as well, but with its gate at VSS it leaks 1 to 10 nA at ff, 125 C and moved the injected voltage at code 44 by 1.4 mV, so those dumps stay PMOS.

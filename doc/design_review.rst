@@ -1,7 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading and hand calculation, with no circuit simulation. A second reading found four more cases (S1 to S4). Each row gives the failing case, its severity, what was done about it and the test or run that covers it. Where that test is not built yet, the row says so, and the part stands in signoff/pending.
+The plan was reviewed before design work by reading and hand calculation, with no circuit simulation. A second reading found four more cases (S1 to S4). The first transistor cut was then read as netlists and its benches were run again at the locked and crossed corners (C1 to C8), and the revised plan was read once more (C9 to C13). The block runs of this cut found two more cases (S5, S6). Each row gives the failing case, its severity, what was done about it and the test or run that covers it. Where that test is not built yet or a figure is missed, the row says so, and the item stands in signoff/pending.
+
+Plan
+----
 
 .. list-table::
    :header-rows: 1
@@ -15,13 +18,13 @@ The plan was reviewed before design work by reading and hand calculation, with n
    * - R1
      - high
      - The kit shifts V_SG by about +31 mV (ss) and -33 mV (ff). An offset trim of the reading leaves (T - 25 C) times the shift over V_x, 4 to 6 C at 125 C.
-     - TRIM[7:0] switches binary-weighted, cascoded PMOS copies of I_B into the CTAT converter's resistor node, an offset on V_SG of about 0.4 mV a code. Code 128 is no trim.
-     - The loop bench prints V_A and V_C at every corner. V_A moves +33.5 mV (ss) and -34.5 mV (ff) at -40 C, and +31.2 mV and -31.1 mV at 125 C. temp_error at ss and ff needs the model, which is not built yet, and no block run of the trim step is in CI yet.
+     - TRIM[7:0] sources binary-weighted units of a trim current into R_C's top node (codes above 128) or into the CTAT output (codes below), an offset on V_SG of 0.40 mV a code over about ±51 mV. Code 128 injects nothing (C3).
+     - The loop bench prints V_A and V_C at every corner. V_A moves +33.5 mV (ss) and -34.5 mV (ff) at -40 C, and +31.2 mV and -31.1 mV at 125 C in the first cut. The trim bench prints the injected voltage at the codes that ss and ff need. temp_error at ss and ff needs the model, which is not built yet. scripts/dtmost_reading.py shows what the one-point trim leaves at ss and ff (S5, S6).
    * - R2
      - high
      - The PTAT path's offsets add to about 1 mV sigma on dV_SG, about 3 C at 3 sigma and 125 C after trim.
-     - DTMOST units are 80/4 um (0.12 mV sigma a unit). The NMOS voltage mirror (20/10 um) and the followers (10/10 um) are still above their share of the 0.2 mV budget.
-     - Not built yet: `make mc` and temp_error with ten samples. Listed in signoff/pending.
+     - Each DTMOST unit is its own instance. The PTAT followers exchange their replica and follower roles with SWAP, and their offsets cancel over a chopped conversion (C1).
+     - benches/mc/ptat_path.sp through `make mc` (doc/records/mc_ptat_path.md): 0.18 to 0.19 mV sigma at tt, ss and ff. temp_error with ten samples needs the model.
    * - R3
      - high
      - Calibrating CCO_C on a second current copy leaves the copies' mismatch in every reading.
@@ -36,7 +39,7 @@ The plan was reviewed before design work by reading and hand calculation, with n
      - high
      - Uncascoded mirrors let the mirror ratio follow VDD, which alone uses the whole 1.0 C of supply_sensitivity.
      - Every PMOS copy, the trim units included, is cascoded from the line PC, and XMN2 and the followers are self-cascoded. The supply bench reads 0.085 C (tt), 0.112 C (ss) and 0.179 C (ff), of which the core gives 0.016, 0.012 and 0.031 C.
-     - supply_sensitivity at every corner. The supply bench prints the core and CCO parts apart.
+     - supply_sensitivity at every corner. The planted fault output_cascode_on_nb (the PTAT output cascode gated from NB instead of PC) fails that row.
    * - R6
      - high
      - V_C falls to about 0.1 V at ff, 1.32 V, 125 C, and PMOS flipped voltage followers cannot follow it.
@@ -51,7 +54,7 @@ The plan was reviewed before design work by reading and hand calculation, with n
      - medium
      - The loop break needs the mirror gate line, which the extracted core would hide.
      - GD and GM are pins of shatemp_core, joined in cells/shatemp.spice.
-     - The loop bench breaks the loop between GD and GM.
+     - cvm_stability on the extracted core in signoff/shatemp.toml, and core_stability on the core alone in signoff/shatemp_core.toml.
    * - R9
      - medium
      - Large DAC units slow the CCO_C input, and small ones leave a gap at the code-32 carry.
@@ -70,8 +73,8 @@ The plan was reviewed before design work by reading and hand calculation, with n
    * - S1
      - high
      - The DAC code found at power-up cancels a threshold mismatch in the CCO mirrors at one temperature only, because the gain error from a threshold offset scales with gm/ID. A 3% mismatch found at -40 C leaves 1.2% at 125 C, 1 to 2 C.
-     - The case holds. A DC run of the CCO mirror at tt with 1 mV in series with the gate of the fixed 368-unit device moves its current by -1.18% at -40 C, -0.99% at 25 C and -0.76% at 125 C. The fix is not built yet. The model must search at -40 C and at 125 C, hold each code over the whole sweep and report the worst error, and the CCO mirrors are then sized for that, or the search is repeated in operation.
-     - temp_error in the model, not built yet. The rule is in the model's row in signoff/pending.
+     - The case holds (first cut: 1 mV on the fixed 368-unit device moves its current by -1.18 % at -40 C and -0.76 % at 125 C). The conversion is chopped (C2, next issue) and the input mirrors are four times larger (C13).
+     - benches/mc/cco_pair.sp through `make mc` (doc/records/mc_cco_pair.md): the gain ratio moves by 0.21 to 0.25 % sigma between -40 and 125 C. temp_error in the model, not built yet.
    * - S2
      - high
      - PMOS-input followers need V_SG of at least 0.19 V at ff, 125 C and at most about 0.5 V at ss, -40 C. The CTAT converter's low end, a follower with its input at 0 V, cannot meet both.
@@ -85,5 +88,106 @@ The plan was reviewed before design work by reading and hand calculation, with n
    * - S4
      - high
      - A steering error that leaves I_P and I_C connected in calibration, or a SWAP that exchanges nothing, passes every row, because the conversion bench divides out whatever code the search reached.
-     - The startup bench checks, at both temperatures, that with CAL high each CCO input carries one I_B copy in both SWAP halves, within 10% of a bench-side I_B copy (1.7 to 3.2% measured). A steering error fails the run. A deliberate difference between the copies that must change sides with SWAP is not built yet.
-     - startup at every corner. The SWAP exchange check is listed in signoff/pending.
+     - The startup bench checks, at both temperatures, that with CAL high each CCO input carries one I_B copy in both SWAP halves, within 10 % of a bench-side I_B copy (1.7 to 3.2 %). It then puts 20 nA on the first copy and checks that SWAP moves it to the other CCO (swap_exchange 0.9997 to 0.99999 at tt, ss and ff).
+     - The startup bench at every corner. With the planted fault swap_exchanges_nothing (cross switches wired to the wrong CCO inputs) every startup run stops on that check. signoff counts such a run as having no value, not as a failed row, so the fault stands in signoff/pending as a listed miss.
+
+First transistor cut and its revision
+-------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Covered by
+   * - C1
+     - high
+     - The PTAT followers and their replica diodes were 10/10 um NMOS, about 0.8 mV sigma on V_A - V_C, about 3.5 C at 3 sigma after the trim.
+     - Each tap has two identical NMOS (2/24 um with a 40/2 um self-cascode) that trade the replica and follower roles when SWAP toggles in conversion, so their offsets and bias copies cancel over the two halves. Static followers would need about 8000 um2 a device.
+     - benches/mc/ptat_path.sp (`make mc`): whole PTAT path 0.18, 0.19 and 0.18 mV sigma at tt, ss and ff, of which the converters 0.04 to 0.05 mV. The half-window offset that the exchange removes is 1.4 mV sigma, so the cancellation needs the chopped conversion of the next issue.
+   * - C2
+     - high
+     - A power-up code cancels the CCO gain mismatch at one temperature only, about 2 C at 3 sigma at the other end.
+     - Chopped conversion, next issue. The CCO input mirrors are four times larger (C13).
+     - benches/mc/cco_pair.sp (`make mc`): gain ratio before calibration 0.51 to 0.64 % sigma, a power-up code held to the other end 0.20 to 0.24 % sigma (unchopped), chopping residual 0.042 to 0.059 % sigma, at tt, ss and ff.
+   * - C3
+     - high
+     - The trim voltage followed I_B times R_C, so at the ss codes it moved 1 to 3 mV over the range.
+     - The unit current comes from the trim's own reference, (V_SG + 3.25 dV_SG)/R on rppd, two DTMOST units at a density ratio of 8 over 4 and 13 rppd units, so it cancels rppd's TC instead of following I_B. The trim is bipolar.
+     - The trim bench (`make corners`, doc/records/corners.md): TRIM_DRIFT. The 0.3 mV target is missed (signoff/pending, trim_drift, with its attempts).
+   * - C4
+     - high
+     - I_B rose by 660 ppm/K at tt, because XMN2 sat at a self-cascode's 4 U_T of V_DS while XMN1 is a diode, and the kit's NMOS moves V_GS by about 20 mV per volt of V_DS.
+     - XMN2's cascode is gated from a replica stack on its own DTMOST unit, which holds XMN2's drain at XMN1's drain voltage. The start-up pull-down on GD is a thick-oxide device, because the thin one leaked 18 nA from GD at ff, 125 C.
+     - `make corners` (doc/records/corners.md) prints I_B at -40, 27 and 125 C: 14 to 41 ppm/K at tt, 78 to 82 ppm/K at ss and 99 to 135 ppm/K at ff. ss and ff miss the 50 ppm/K target (signoff/pending, ib_drift, with its attempts).
+   * - C5
+     - medium
+     - The budget assumed about 500 K per unit of mu, so the cco_residual limit alone was 0.5 C.
+     - Budget rebuilt on the measured reading gain; the search residual aimed at 0.15 %.
+     - The model's budget terms, not built yet (next issue).
+   * - C6
+     - medium
+     - shatemp_core held about a hundred devices beyond the specification's drawn core.
+     - shatemp_core is now the CVM with its start-up and bias lines, the DTMOST array, R_SIL, R_P and R_C. Converters, trim and steering are schematic leaves joined in cells/shatemp.spice.
+     - signoff/shatemp_core.toml (DRC, LVS, core_stability), and the planted fault dummy_on_sensing_node, which LVS catches.
+   * - C7
+     - medium
+     - The conversion bench took about 27 CPU minutes a corner.
+     - reltol 3e-3 (error_c within 0.01 C of 1e-3) and a lighter DAC. The V-I converters of C1 and the extracted core, with its dummies and 42 R_SIL bars, brought the time back up.
+     - The CI log's spec time. The bench takes about 21 CPU minutes a corner; the 10-minute target is missed (signoff/pending, conversion_time, with its attempts).
+   * - C8
+     - low
+     - The sensor without its controller was written out three times.
+     - benches/sensor_open.inc, used by the startup and supply benches and by scripts/fit_constants.py.
+     - The benches themselves.
+   * - C9
+     - high
+     - With SWAP toggling in conversion, a bench reading whole windows compares unlike quantities, and CCO_C's input settles with a time constant near 1 us.
+     - Chopped conversion and the half-window readout are the next issue. benches/cco_step.sp measures the settling that the blank must cover.
+     - `make corners`: after a step from I_P to I_C at 125 C the period is 2.6 to 2.9 % short 4 us later and 0.11 to 0.12 % short 16 us later, so chopping needs a blank of about 16 cycles.
+   * - C10
+     - high
+     - The PTAT shunt carried the difference between the follower bias and its NB-chain sink, 0.19 to 0.29 mV referred to R_P.
+     - The A-side sink is gone; an I_B/4 copy matched to the follower bias adds the bias back at IP.
+     - benches/mc/ptat_path.sp, cancel_mv: 0.043, 0.051 and 0.037 mV sigma at tt, ss and ff against its 0.05 mV share. The ss figure is within the spread of a ten-sample estimate (about ±23 %), and the whole PTAT path is within its 0.2 mV.
+   * - C11
+     - medium
+     - The unipolar trim stood at 51 mV at code 128, and I_B's TC moved the whole injection.
+     - Code 128 injects nothing. Codes above 128 source units into R_C's top node, codes below source them into the CTAT output. The constants were refitted with the bipolar trim.
+     - benches/mc/trim.sp (`make mc`, doc/records/mc_trim.md): TRIM_MC
+   * - C12
+     - medium
+     - A gain error on I_P/I_C is cancelled at 25 C only. The first cut's output mirrors gave 0.28 % sigma before R_P against R_C.
+     - The shunt and the output copy trade places with SWAP, which cancels the copy's gain error. R_P (6) and R_C (25) are units of one 2/80 um rppd, interleaved with dummy ends in the drawn core. The CTAT bias copies are 16/16 um.
+     - benches/mc/ratio_gain.sp: gain part (output pairs, R_C against R_P) 0.047, 0.080 and 0.040 % sigma at tt, ss and ff. The ratio at fixed taps, which adds the bias-cancel currents, is 0.18, 0.26 and 0.15 % sigma; its excess over the gain part is a constant current on I_C, an offset on V_SG that the trim removes, but the 0.15 % target is missed as stated (signoff/pending, ratio_gain).
+   * - C13
+     - medium
+     - Chopping leaves the mean input-mirror offset times the gm/ID difference between I_P and I_C.
+     - XIN and XFIX are four times larger (0.3/40 um fingers, W/L kept). The DAC uses the same finger at about its old area, because its gate slows the CCO_C input after an exchange.
+     - benches/mc/cco_pair.sp: chopping residual 0.042 to 0.059 % sigma (0.21 to 0.30 C at 3 sigma with 1.7 C a percent).
+
+Block runs of this cut
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Covered by
+   * - S5
+     - high
+     - The D8 units sit at V_SG = 0.095 V at ff, 125 C. A DTMOST's drain is at VSS, so its V_SD is its V_SG, under 3 U_T there, and the D8 side loses current. dV_SG at ff, 125 C is 2.4 % below tt's shape, about -3.6 C after the one-point trim.
+     - Not fixed in this cut. Biasing the gates and wells of D1 and D8 about 0.1 V above VSS removes it (-0.3 C in the same run), but costs 0.1 V of the CVM's headroom at ss, 1.08 V, -40 C, where XMN2's cascode is already in triode.
+     - scripts/dtmost_reading.py (doc/records/dtmost_reading.md); temp_error at ff in the model. Listed in signoff/pending (corner_reading).
+   * - S6
+     - high
+     - I_B follows rsil's sheet resistance, 0.69 uA at ss and 0.95 uA at ff. V_SG of D_T moves by U_T ln(I_B), a PTAT error, and dV_SG moves too because D1 is near moderate inversion. An offset on V_SG cannot remove either: about +2.1 and -2.6 C at 125 C at tt with those currents, +3.8 C at ss and -5.5 C at ff with the MOS corner included.
+     - Not fixed in this cut. Deeper weak inversion of the array (W/L 80 to 160) takes the dV_SG part down to about 0.2 C but not the U_T ln(I_B) part.
+     - scripts/dtmost_reading.py; temp_error at ss and ff in the model. Listed in signoff/pending (corner_reading).
