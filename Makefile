@@ -53,7 +53,8 @@ typ: rtl gds
 
 # RECORDS OUTSIDE CI
 corners: rtl gds
-	$(PYTHON) scripts/corners.py --jobs $(JOBS) --record doc/records/corners.md
+	$(PYTHON) scripts/corners.py --jobs $(JOBS) --record doc/records/corners.md loop startup supply ccostep trim
+	$(PYTHON) scripts/corners.py --jobs $(JOBS) --record doc/records/corners_conversion.md conversion
 
 crossings: rtl gds
 	$(PYTHON) scripts/crossings.py --jobs $(JOBS) --record doc/records/crossings.md

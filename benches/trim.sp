@@ -17,11 +17,10 @@ VSUP vdd 0 {vdd}
 VRCU rcu 0 0.1
 XRCU rcu 0 0 rppd w=2u l=80u
 
-* OPERATING POINT AIDS
-* The trim reference has nodes that carry a few nA, and Newton often misses them from a cold
-* start. A 1e12 ohm shunt on every node moves at most 1 pA per volt, against a 1.5 nA step.
+* OPERATING POINT AID
+* The trim reference's nodes are seeded in sensor_open.inc. A 1e12 ohm shunt on every node moves
+* at most 1 pA per volt, against a 1.5 nA step.
 .option rshunt=1e12
-.nodeset v(xfront.xtrim.ya)={vdd-0.4} v(xfront.xtrim.yb)={vdd-0.43} v(xfront.xtrim.hsa)={vdd}
 
 .control
 set num_threads=1

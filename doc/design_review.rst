@@ -117,7 +117,7 @@ First transistor cut and its revision
      - high
      - The trim voltage followed I_B times R_C, so at the ss codes it moved 1 to 3 mV over the range.
      - The unit current comes from the trim's own reference, (V_SG + 3.25 dV_SG)/R on rppd, two DTMOST units at a density ratio of 8 over 4 and 13 rppd units, so it cancels rppd's TC instead of following I_B. The trim is bipolar.
-     - The trim bench (`make corners`, doc/records/corners.md): TRIM_DRIFT. The 0.3 mV target is missed (signoff/pending, trim_drift, with its attempts).
+     - The trim bench (`signoff sim signoff/shatemp.toml trim --corner tt,ss,ff`, and `make corners` at both supplies): at codes 44 and 212 (about ±33 mV) the injected voltage moves by 0.47 to 0.48 mV at tt, 0.52 mV at ss, and 0.40 and 0.90 mV at ff over -40, 25 and 125 C. The step is 0.37 to 0.43 mV and the span ±48 to ±54 mV. The 0.3 mV target is missed (signoff/pending, trim_drift, with its attempts).
    * - C4
      - high
      - I_B rose by 660 ppm/K at tt, because XMN2 sat at a self-cascode's 4 U_T of V_DS while XMN1 is a diode, and the kit's NMOS moves V_GS by about 20 mV per volt of V_DS.
