@@ -157,7 +157,7 @@ First transistor cut and its revision
      - medium
      - The unipolar trim stood at 51 mV at code 128, and I_B's TC moved the whole injection.
      - Code 128 injects nothing. Codes above 128 source units into R_C's top node, codes below source them into the CTAT output. The constants were refitted with the bipolar trim.
-     - benches/mc/trim.sp (`make mc`, doc/records/mc_trim.md): TRIM_MC
+     - benches/mc/trim.sp (`make mc`, doc/records/mc_trim.md, ten samples): the injected voltage that brings I_C/I_P at 25 C to tt's nominal ratio is 36.4 mV at ss and -37.9 mV at ff, with 0.53 to 0.54 mV sigma from V_SG of D_T, the CTAT follower and the PTAT path. With 3 sigma that is 38.0 and -39.6 mV, inside spans of 53.9 and -48.4 mV (worst samples 50.9 and -45.4 mV). The step is 0.37 to 0.42 mV with 0.01 mV sigma, and every sample's carries are monotonic (0.06 to 1.6 LSB).
    * - C12
      - medium
      - A gain error on I_P/I_C is cancelled at 25 C only. The first cut's output mirrors gave 0.28 % sigma before R_P against R_C.
