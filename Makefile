@@ -53,11 +53,13 @@ typ: rtl gds
 
 # RECORDS OUTSIDE CI
 corners: rtl gds
-	$(PYTHON) scripts/corners.py --jobs $(JOBS) --record doc/records/corners.md loop startup supply ccostep trim
+	$(PYTHON) scripts/corners.py --jobs $(JOBS) --record doc/records/corners.md loop trim ccostep
+	$(PYTHON) scripts/corners.py --jobs $(JOBS) --record doc/records/corners_startup.md startup supply
 	$(PYTHON) scripts/corners.py --jobs $(JOBS) --record doc/records/corners_conversion.md conversion
 
 crossings: rtl gds
-	$(PYTHON) scripts/crossings.py --jobs $(JOBS) --record doc/records/crossings.md
+	$(PYTHON) scripts/crossings.py --jobs $(JOBS) --record doc/records/crossings.md loop trim ccostep
+	$(PYTHON) scripts/crossings.py --jobs $(JOBS) --record doc/records/crossings_startup.md startup supply
 
 mc:
 	@for deck in $(MC_DECKS); do \

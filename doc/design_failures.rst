@@ -49,7 +49,7 @@ With XIN, XFIX and every DAC weight four times larger, the CCO_C input node carr
 
 Trim voltage following I_B
 --------------------------
-The first trim injected I_B copies into R_C's top node, so the injected voltage followed I_B times R_C, about +420 ppm/K by the kit's models, and code 128 already stood at 51 mV. At the codes that ss needs it moved by 1 to 3 mV over -40 to 125 C. The trim is now bipolar, and its unit current comes from its own reference: two DTMOST units at a density ratio of 8 drive R_PTAT (4 rppd units) and R_CTAT (13 units), so the current is (V_SG + 3.25 dV_SG)/R on the same resistor type as R_C. At ±33 mV the injected voltage now moves by 0.47 to 0.48 mV at tt, 0.52 mV at ss, and 0.40 and 0.90 mV at ff, against the 0.3 mV that the budget allows. A 12 to 4 ratio was worse (0.48 and 0.69 mV at tt, 0.58 and 1.29 mV at ff). What is left at tt is the reference's curvature, 0.34 mV between 25 C and the ends, which no resistor ratio removes, and the sourcing half loses headroom at ff, 125 C.
+The first trim injected I_B copies into R_C's top node, so the injected voltage followed I_B times R_C, about +420 ppm/K by the kit's models, and code 128 already stood at 51 mV. At the codes that ss needs it moved by 1 to 3 mV over -40 to 125 C. The trim is now bipolar, and its unit current comes from its own reference: two DTMOST units at a density ratio of 8 drive R_PTAT (4 rppd units) and R_CTAT (13 units), so the current is (V_SG + 3.25 dV_SG)/R on the same resistor type as R_C. At ±33 mV the injected voltage now moves by 0.40 to 0.48 mV at tt, 0.50 to 0.52 mV at ss, and 0.40 and 0.90 to 0.96 mV at ff, against the 0.3 mV that the budget allows. A 12 to 4 ratio was worse (0.48 and 0.69 mV at tt, 0.58 and 1.29 mV at ff). What is left at tt is the reference's curvature, 0.34 mV between 25 C and the ends, which no resistor ratio removes, and the sourcing half loses headroom at ff, 125 C.
 
 Trim decode slowing every transient bench
 -----------------------------------------

@@ -38,8 +38,8 @@ Plan
    * - R5
      - high
      - Uncascoded mirrors let the mirror ratio follow VDD, which alone uses the whole 1.0 C of supply_sensitivity.
-     - Every PMOS copy, the trim units included, is cascoded from the line PC, and XMN2 and the followers are self-cascoded. The supply bench reads 0.085 C (tt), 0.112 C (ss) and 0.179 C (ff), of which the core gives 0.016, 0.012 and 0.031 C.
-     - supply_sensitivity at every corner. The planted fault output_cascode_on_nb (the PTAT output cascode gated from NB instead of PC) fails that row.
+     - Every PMOS copy, the trim units included, is cascoded from the line PC, and XMN2 and the followers are self-cascoded. The supply bench reads 0.006 to 0.072 C at tt, ss and ff (CI run of commit ce46389) and 0.019 to 0.080 C at the crossed corners (doc/records/crossings_startup.md).
+     - supply_sensitivity at every corner. The planted fault follower_cascode_on_drain (the self-cascode of one PTAT follower gated from its own drain) fails that row, 7.8 C at tt.
    * - R6
      - high
      - V_C falls to about 0.1 V at ff, 1.32 V, 125 C, and PMOS flipped voltage followers cannot follow it.
@@ -48,7 +48,7 @@ Plan
    * - R7
      - medium
      - The loop gain broken at the mirror has a floor of 0.49 and can peak towards 0.69.
-     - The NMOS voltage mirror and GM carry the slow poles. The loop bench measures 0.48 to 0.54 over the three corners at -40 and 125 C.
+     - The NMOS voltage mirror and GM carry the slow poles. On the extracted core the loop bench measures 0.51 to 0.54 at tt, ss and ff, -40 to 125 C and 1.08 to 1.32 V (`make corners`, doc/records/corners.md), and 0.48 to 0.53 at the crossed corners (doc/records/crossings.md).
      - cvm_stability at every corner at -40 and 125 C.
    * - R8
      - medium
@@ -117,12 +117,12 @@ First transistor cut and its revision
      - high
      - The trim voltage followed I_B times R_C, so at the ss codes it moved 1 to 3 mV over the range.
      - The unit current comes from the trim's own reference, (V_SG + 3.25 dV_SG)/R on rppd, two DTMOST units at a density ratio of 8 over 4 and 13 rppd units, so it cancels rppd's TC instead of following I_B. The trim is bipolar.
-     - The trim bench (`signoff sim signoff/shatemp.toml trim --corner tt,ss,ff`, and `make corners` at both supplies): at codes 44 and 212 (about ±33 mV) the injected voltage moves by 0.47 to 0.48 mV at tt, 0.52 mV at ss, and 0.40 and 0.90 mV at ff over -40, 25 and 125 C. The step is 0.37 to 0.43 mV and the span ±48 to ±54 mV. The 0.3 mV target is missed (signoff/pending, trim_drift, with its attempts).
+     - The trim bench (`signoff sim signoff/shatemp.toml trim --corner tt,ss,ff`, and `make corners` at both supplies): at codes 44 and 212 (about ±33 mV) the injected voltage moves by 0.40 to 0.48 mV at tt, 0.50 to 0.52 mV at ss, and 0.40 and 0.90 to 0.96 mV at ff over -40, 25 and 125 C at 1.08 and 1.32 V. The step is 0.37 to 0.43 mV and the span ±48 to ±54 mV. The 0.3 mV target is missed (signoff/pending, trim_drift, with its attempts).
    * - C4
      - high
      - I_B rose by 660 ppm/K at tt, because XMN2 sat at a self-cascode's 4 U_T of V_DS while XMN1 is a diode, and the kit's NMOS moves V_GS by about 20 mV per volt of V_DS.
      - XMN2's cascode is gated from a replica stack on its own DTMOST unit, which holds XMN2's drain at XMN1's drain voltage. The start-up pull-down on GD is a thick-oxide device, because the thin one leaked 18 nA from GD at ff, 125 C.
-     - `make corners` (doc/records/corners.md) prints I_B at -40, 27 and 125 C: 14 to 41 ppm/K at tt, 78 to 82 ppm/K at ss and 99 to 135 ppm/K at ff. ss and ff miss the 50 ppm/K target (signoff/pending, ib_drift, with its attempts).
+     - `make corners` (doc/records/corners.md) prints I_B at -40, 27 and 125 C: 14 to 41 ppm/K at tt, 78 to 82 ppm/K at ss and 99 to 136 ppm/K at ff. ss and ff miss the 50 ppm/K target (signoff/pending, ib_drift, with its attempts).
    * - C5
      - medium
      - The budget assumed about 500 K per unit of mu, so the cco_residual limit alone was 0.5 C.
@@ -136,8 +136,8 @@ First transistor cut and its revision
    * - C7
      - medium
      - The conversion bench took about 27 CPU minutes a corner.
-     - reltol 3e-3 (error_c within 0.01 C of 1e-3) and a lighter DAC. The V-I converters of C1 and the extracted core, with its dummies and 42 R_SIL bars, brought the time back up.
-     - The CI log's spec time. The bench takes about 21 CPU minutes a corner; the 10-minute target is missed (signoff/pending, conversion_time, with its attempts).
+     - reltol 3e-3 (error_c within 0.01 C of 1e-3) and a lighter DAC. The V-I converters of C1 and the extracted core, with its dummies and 42 R_SIL bars, brought the time back up to about 21 minutes, and the bipolar trim's arrays and reference (C3) to about 27 minutes at tt, 42 at ff and 57 at ss in the CI run of commit ce46389. The bench's time-out is now 90 minutes.
+     - The CI log. The 10-minute target and the 60-minute CI are missed (signoff/pending, conversion_time, with its attempts).
    * - C8
      - low
      - The sensor without its controller was written out three times.
@@ -147,7 +147,7 @@ First transistor cut and its revision
      - high
      - With SWAP toggling in conversion, a bench reading whole windows compares unlike quantities, and CCO_C's input settles with a time constant near 1 us.
      - Chopped conversion and the half-window readout are the next issue. benches/cco_step.sp measures the settling that the blank must cover.
-     - `make corners`: after a step from I_P to I_C at 125 C the period is 2.6 to 2.9 % short 4 us later and 0.11 to 0.12 % short 16 us later, so chopping needs a blank of about 16 cycles.
+     - `make corners`: after a step from I_P to I_C at 125 C the period is 2.6 to 3.2 % short 4 us later and 0.11 to 0.13 % short 16 us later at 1.08 and 1.32 V, so chopping needs a blank of about 16 cycles.
    * - C10
      - high
      - The PTAT shunt carried the difference between the follower bias and its NB-chain sink, 0.19 to 0.29 mV referred to R_P.
@@ -191,3 +191,8 @@ Block runs of this cut
      - I_B follows rsil's sheet resistance, 0.69 uA at ss and 0.95 uA at ff. V_SG of D_T moves by U_T ln(I_B), a PTAT error, and dV_SG moves too because D1 is near moderate inversion. An offset on V_SG cannot remove either: about +2.1 and -2.6 C at 125 C at tt with those currents, +3.8 C at ss and -5.5 C at ff with the MOS corner included.
      - Not fixed in this cut. Deeper weak inversion of the array (W/L 80 to 160) takes the dV_SG part down to about 0.2 C but not the U_T ln(I_B) part.
      - scripts/dtmost_reading.py; temp_error at ss and ff in the model. Listed in signoff/pending (corner_reading).
+
+Crossed corners
+---------------
+
+Each block's shortest bench ran once at six crossings of the specification's ranges: ss at -40 C and 1.32 V, ff at 125 C and 1.08 V, and ss and ff each against the other kind of resistors and capacitors (doc/records/crossings.md, doc/records/crossings_startup.md). Nothing stopped working and no row was missed. Start-up settles within 0.17 %, the loop gain is 0.48 to 0.53 with I_B at 0.69 to 0.94 uA, the supply bench reads 0.019 to 0.080 C, and the CCO_C period is within 0.12 % 16 us after a step. One case failed on the way: at ss, -40 C, 1.32 V the loop bench's operating point did not converge from a cold start once the bipolar trim was in, so every bench that holds the trim now seeds its reference's nodes. The trim drift is larger at ff with slow passives (1.18 mV) and at ss with fast passives (0.71 mV) than at the locked corners, and stands with trim_drift in signoff/pending.

@@ -1,6 +1,6 @@
 """Each block's shortest bench once at crossed corners, outside CI, recorded with its failures.
 
-    python3 scripts/crossings.py [--jobs N] [--record doc/records/crossings.md]
+    python3 scripts/crossings.py [--jobs N] [--record doc/records/crossings.md] [BENCH ...]
 
 The crossings are those the specification's ranges allow beside the locked corners: slow MOS when
 cold at either supply, fast MOS when hot at 1.08 V, and MOS against resistors and capacitors of the
@@ -49,7 +49,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--jobs", type=int, default=4)
     parser.add_argument("--record", type=Path, default=ROOT / "doc/records/crossings.md")
+    parser.add_argument("benches", nargs="*")
     args = parser.parse_args(argv)
+    chosen = args.benches or list(BENCHES)
+    unknown = [bench for bench in chosen if bench not in BENCHES]
+    if unknown:
+        parser.error(f"unknown bench: {', '.join(unknown)}")
 
     config = configuration()
     names = ",".join(name for name, *_ in CROSSINGS)
@@ -58,8 +63,8 @@ def main(argv=None):
              "| Crossing | Process | VDD | Temperature | Resistors and capacitors |", "|---|---|---|---|---|"]
     lines += [f"| {name} | {process} | {vdd} | {temp} | {passives} |" for name, process, vdd, temp, passives in CROSSINGS]
     lines.append("")
-    for bench, conditions in BENCHES.items():
-        command, rows = run(bench, args.jobs, config=config.relative_to(ROOT), corners=names, conditions=conditions,
+    for bench in chosen:
+        command, rows = run(bench, args.jobs, config=config.relative_to(ROOT), corners=names, conditions=BENCHES[bench],
                             out="build/crossings")
         lines += table(bench, command, rows) + [""]
         print(f"crossings: {bench}, {len(rows)} runs", flush=True)

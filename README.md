@@ -5,13 +5,13 @@ shatemp is an on-die temperature sensor IP for a processor on IHP SG13G2. It rea
     mu = N_P / (N_P + lambda * N_C),    T = A * mu + B + C2 * mu^2
 
 ```
- shatemp_core ─────────────────────────────────────────────────────────────┐
- │ start-up ─► CVM: cascoded PMOS mirror (GD, GM) + NMOS voltage mirror     │
- │   I_B ─► A ● D1        I_B ─► B ─ R_SIL ─ C ● D8 (8 units)              │
- │   I_B ─► T ● D_T                                                       │
- │ PTAT V-I: V_A - V_C on R_P ─► I_P     CTAT V-I: V_T on R_C, + TRIM     │
- │ steering: CAL = 0 gives I_P, I_C; CAL = 1 two I_B copies, SWAP swaps   │
- └───────────────── IPO ───────────── ICO ────────────────────────────────┘
+ shatemp_front ─────────────────────────────────────────────────────────────┐
+ │ shatemp_core (drawn): start-up ─► CVM: cascoded PMOS mirror (GD, GM)      │
+ │   + NMOS voltage mirror, I_B ─► A ● D1, B ─ R_SIL ─ C ● D8, T ● D_T,       │
+ │   R_P and R_C from one rppd unit                                          │
+ │ shatemp_vi_ptat: V_A - V_C on R_P ─► I_P   shatemp_vi_ctat: V_T on R_C ─► I_C │
+ │ shatemp_trim: TRIM[7:0] offset on V_SG     shatemp_steer: CAL, SWAP        │
+ └───────────────── IPO ───────────── ICO ─────────────────────────────────┘
                      │                 │
             shatemp_cco (CCO_P)   shatemp_cco (CCO_C) ◄─ shatemp_dac ◄─ DAC[5:0]
                      │ FP              │ FC
@@ -19,9 +19,11 @@ shatemp is an on-die temperature sensor IP for a processor on IHP SG13G2. It rea
                            CAL, SWAP, DAC[5:0], RATIO, COUNT_P, COUNT_C, VALID
 ```
 
+In calibration the two CCOs run on two copies of I_B, which SWAP exchanges halfway through each step. In conversion SWAP exchanges the replica and follower roles in both converters, so their offsets cancel over a chopped conversion (the controller's chopping is not built yet).
+
 ## Results
 
-The table is spec/table.md of the CI run (`bash .ci/run`, which calls `make test` and so `signoff run signoff/shatemp.toml`) on a clean clone of commit 81ccec9, 2026-12-20. Its verdict was SIGNOFF OPEN: the six transistor rows are met and everything that failed stands in signoff/pending. Every transistor figure is from the schematic with estimated wire loads, because the core is not drawn yet. The rows on the model, the logic bench and the flow are not built yet.
+The table is spec/table.md of the CI run (`bash .ci/run`, which calls `make test` and so `signoff run` on signoff/shatemp.toml and signoff/shatemp_core.toml) on a clean clone of commit ce46389, 2026-12-20, which took 82 minutes on 8 cores with crossed-corner runs beside it for part of that time. Its verdict for shatemp was SIGNOFF OPEN: the six transistor rows are met at tt, ss and ff, startup and cvm_stability on the extracted core, and everything that failed stands in signoff/pending. The planted fault follower_cascode_on_drain took supply_sensitivity to 10.2 C at ss. For shatemp_core the same run gave SIGNOFF PASS, with zero DRC errors in the kit's deck, an LVS match, core_stability met on the extracted core, and the planted fault dummy_on_sensing_node caught by LVS. The rows on the model, the logic bench and the flow are not built yet.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -33,12 +35,12 @@ The table is spec/table.md of the CI run (`bash .ci/run`, which calls `make test
 | Resolution in a 1 ms conversion, rms, quantization and .noise estimate (model) | at most 0.15 |  | C |  |  |  | not measured |
 | Thermal noise in a 1 ms conversion, rms, an estimate from .noise (model) | no limit |  | C |  |  |  | not measured (stretch) |
 | Model against a short-window transistor conversion, from that run's mean CCO period ratio | at most 0.5 |  | C |  |  |  | not measured |
-| Reading change from 1.08 to 1.32 V at 25 C (transistors) | at most 1 | 0.17867 | C | ff temp=25 | 0.084832 | 0.17867 | met on the schematic |
-| Bias 20 us after a 10 us supply ramp ends, from its final value, at -40 and 125 C (transistors, core) | at most 2 | 0.16066 | % | tt temp=125 | 0.0012019 | 0.16066 | met on the schematic |
-| CVM loop gain broken at the mirror, largest magnitude at any frequency, at -40 and 125 C (transistors, core) | at most 0.7 | 0.54353 |  | ff temp=-40 | 0.48247 | 0.54353 | met on the schematic |
-| Analog supply current during a conversion at 1.2 V, 27 C (transistors) | at most 20 | 14.296 | uA | tt | 14.296 | 14.296 | met on the schematic |
-| Whole-sensor reading at 27 C from the run's mean CCO period ratio, against the die temperature (transistors, typical) | at most 3 | 0.65477 | C | tt | 0.65477 | 0.65477 | met on the schematic |
-| Whole-sensor conversion: each counted CCO total against the run's window over its mean period (transistors, every corner) | at most 2 | 0.82309 | counts | tt | 0.29126 | 0.82309 | met on the schematic |
+| Reading change from 1.08 to 1.32 V at 25 C (transistors) | at most 1 | 0.072373 | C | ss temp=25 | 0.005804 | 0.072373 | met on the schematic |
+| Bias 20 us after a 10 us supply ramp ends, from its final value, at -40 and 125 C (transistors, core) | at most 2 | 0.15328 | % | ff temp=125 | 0.00068771 | 0.15328 | met on the schematic |
+| CVM loop gain broken at the mirror, largest magnitude at any frequency, at -40 and 125 C (transistors, core) | at most 0.7 | 0.53765 |  | ff temp=-40 | 0.50827 | 0.53765 | met on the schematic |
+| Analog supply current during a conversion at 1.2 V, 27 C (transistors) | at most 20 | 14.993 | uA | tt | 14.993 | 14.993 | met on the schematic |
+| Whole-sensor reading at 27 C from the run's mean CCO period ratio, against the die temperature (transistors, typical) | at most 3 | 0.26888 | C | tt | 0.26888 | 0.26888 | met on the schematic |
+| Whole-sensor conversion: each counted CCO total against the run's window over its mean period (transistors, every corner) | at most 2 | 0.50284 | counts | tt | 0.28646 | 0.50284 | met on the schematic |
 | Self-checking controller bench around the model: failed checks | at most 0 |  |  |  |  |  | not measured |
 | Icarus reset test: outputs still unknown after reset | at most 0 |  |  |  |  |  | not measured |
 | Controller through the stock OpenROAD flow: worst setup or hold slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
@@ -48,47 +50,73 @@ The table is spec/table.md of the CI run (`bash .ci/run`, which calls `make test
 
 | Block | File | Contents |
 |---|---|---|
-| shatemp_core | cells/shatemp_core.spice | CVM loop, DTMOST array, both V-I converters with TRIM, calibration steering |
-| shatemp_cvm | cells/shatemp_cvm.spice | PMOS mirror with cascode line PC, NMOS voltage mirror, R_SIL, start-up |
-| shatemp_dtmost_array | cells/shatemp_dtmost.spice | D1, D_T and eight D8 units, each its own instance |
-| shatemp_vi_ptat | cells/shatemp_vi_ptat.spice | V_A - V_C on R_P through NMOS-input followers |
-| shatemp_vi_ctat | cells/shatemp_vi_ctat.spice | V_T on R_C, TRIM[7:0] offset current |
-| shatemp_steer | cells/shatemp_steer.spice | CAL and SWAP steering of the CCO currents |
+| shatemp_core | cells/shatemp_core.spice | the drawn core: CVM with start-up and cascode line PC, DTMOST array, R_SIL, R_P and R_C |
+| shatemp_cvm | cells/shatemp_cvm.spice | cascoded PMOS mirror (GD, GM), NMOS voltage mirror with its replica-biased cascode, start-up |
+| shatemp_dtmost_array | cells/shatemp_dtmost.spice | D1, D_T, D_R and eight D8 units, each its own instance |
+| shatemp_res | cells/shatemp_res.spice | R_SIL, and R_P (6) and R_C (25) from one 2/80 um rppd unit |
+| shatemp_vi_ptat | cells/shatemp_vi_ptat.spice | V_A - V_C on R_P through NMOS followers that exchange roles with SWAP |
+| shatemp_vi_ctat | cells/shatemp_vi_ctat.spice | V_T on R_C, same follower exchange |
+| shatemp_trim | cells/shatemp_trim.spice | bipolar TRIM[7:0] offset on V_SG from its own DTMOST reference on rppd |
+| shatemp_steer | cells/shatemp_steer.spice | CAL and SWAP steering of the CCO currents, SWAPV to the converters |
 | shatemp_cco | cells/shatemp_cco.spice | current-starved five-stage ring with restorer |
 | shatemp_dac | cells/shatemp_dac.spice | 6-bit binary-weighted trim of CCO_C's mirror |
-| shatemp | cells/shatemp.spice | analog top, hierarchy only |
+| shatemp_logic | cells/shatemp_logic.spice | inverter, NAND and NOR used by the steering and the trim decoder |
+| shatemp | cells/shatemp.spice | hierarchy only: shatemp_front (core, converters, trim, steering), shatemp_osc (CCOs and DAC), shatemp |
 | shatemp_ctrl | rtl/shatemp_ctrl.sv | controller, run in ngspice through d_cosim |
+
+The core is drawn by scripts/draw_core.py, which places the kit's own PCells with gdstk: the DTMOST units in common centroid with dummies, the mirror pairs interdigitated, R_SIL, R_P and R_C interleaved with dummy ends, and every port labelled on metal. signoff/shatemp_core.toml checks it with the kit's DRC and LVS and simulates the extracted netlist (capacitance only) in benches/core_loop.sp. signoff/shatemp.toml uses the extracted core in every bench, and the other blocks as schematics.
+
+![Drawn core](doc/layout/shatemp_core.png)
 
 ## Benches
 
 | Bench | Deck | Figures |
 |---|---|---|
 | conversion | benches/conversion.sp, benches/conversion_post.py | whole sensor with the controller in d_cosim, short window: error_c, count_error, idd_ua |
-| supply | benches/supply.sp, benches/supply_post.py | core and CCOs at 25 C, 1.08 then 1.32 V: reading_change_c, core_change_c, cco_change_c |
-| startup | benches/startup.sp | 10 us supply ramp: settle_error_pct, end_error_pct, steer_error_pct |
+| supply | benches/supply.sp, benches/supply_post.py | sensor without controller at 25 C, 1.08 then 1.32 V: reading_change_c, core_change_c, cco_change_c |
+| startup | benches/startup.sp | 10 us supply ramp: settle_error_pct, end_error_pct; calibration steering: steer_error_pct, swap_exchange |
 | loop | benches/loop.sp | loop broken between GD and GM: gain_peak, V_A, V_C, I_B |
+| ccostep | benches/cco_step.sp | CCO_C period after a step from I_P to I_C, 4 and 16 us later |
+| trim | benches/trim.sp | injected trim voltage at the ±33 mV codes at -40, 25 and 125 C, its drift, step and span |
+| core_loop | benches/core_loop.sp | loop gain of the drawn core alone (signoff/shatemp_core.toml) |
+| mismatch | benches/mc/*.sp through scripts/mc.py | PTAT path, ratio gain, CCO pair and trim with the kit's mismatch models |
 | cco (by hand) | benches/cco.sp | one CCO with its DAC: freq_hz, idd_ua |
 
-The conversion bench reads the run's mean CCO periods, divides out the nominal DAC step of the code reached and converts with the constants in shatemp/constants.py. Those are fitted at tt, 1.2 V by scripts/fit_constants.py. The conversion runs for about 27 CPU minutes a corner.
+benches/sensor_open.inc is the sensor without its controller, used by the startup and supply benches and by scripts/fit_constants.py. The conversion bench reads the run's mean CCO periods, divides out the measured DAC frequency step of the code reached and converts with the constants in shatemp/constants.py, which are fitted at tt, 1.2 V. In the CI run of commit ce46389 it took about 27 minutes at tt, 42 at ff and 57 at ss on the extracted core, against a target of 10 (signoff/pending, conversion_time), and its time-out is 90 minutes.
+
+## Records
+
+The sweeps that are too long for CI are committed as records, each naming the command that made it. A failed run stays in its record.
+
+| Record | Command | Contents |
+|---|---|---|
+| doc/records/corners.md | `make corners` | loop, trim and CCO step benches at tt, ss and ff, 1.08 and 1.32 V, -40 and 125 C, and I_B's drift |
+| doc/records/corners_startup.md, corners_conversion.md | `make corners` | startup, supply and conversion benches over the same grid, not run yet (signoff/pending, corners_long) |
+| doc/records/crossings.md, crossings_startup.md | `make crossings` | the short benches at crossed corners (slow and cold, fast and hot at 1.08 V, MOS against passives) |
+| doc/records/mc_*.md | `make mc SEED=7` | mismatch decks, ten samples at tt, ss and ff: nominal, mean, sigma and worst sample |
+| doc/records/dtmost_reading.md | `make dtmost` | what the one-point trim leaves of the DTMOST corner shifts |
 
 ## Use
 
 | Command | What it does |
 |---|---|
-| `make` | builds the controller for d_cosim (build/rtl/shatemp_ctrl.vvp) |
+| `make` | builds the controller for d_cosim and draws the core (build/layout/shatemp_core.gds) |
 | `make typ` | runs the whole sensor at 27 C, 1.2 V with a 1 MHz bench clock |
-| `make test` | runs the measurement tests, then `signoff run` on each configuration in signoff/, then prints signoff/pending |
+| `make test` | runs the unit tests, then `signoff run` on each configuration in signoff/, then prints signoff/pending |
+| `make core` | draws the core, writes its PNG and runs `signoff run signoff/shatemp_core.toml` |
+| `make corners`, `make crossings`, `make mc`, `make dtmost` | the records above (JOBS sets the cores, SEED and SAMPLES the mismatch draw) |
 | `make constants` | refits the conversion constants at tt (shatemp/constants.py, benches/conversion_lambda.inc) |
 | `make gmid` | rebuilds the gm/ID tables in doc/gmid/ |
 
-`make corners`, `make mc`, `make core`, `make model`, `make logic` and `make datasheet` are not built yet. They stand in signoff/pending.
+`make model`, `make logic` and `make datasheet` are not built yet. They stand in signoff/pending.
 
 ## Tools
 
-The project needs ngspice 45 with d_cosim and Icarus Verilog's ivlng.vpi, Icarus Verilog, Python 3.11 with numpy, scipy, matplotlib and pytest, the ihp-sg13g2 PDK under PDK_ROOT, and the sign-off command `signoff`. `signoff run signoff/shatemp.toml` judges every row of the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason.
+The project needs ngspice 45 with d_cosim and Icarus Verilog's ivlng.vpi, Icarus Verilog, Python 3.11 with numpy, scipy, matplotlib, gdstk and pytest, KLayout in batch mode for the kit's PCells, the ihp-sg13g2 PDK under PDK_ROOT, and the sign-off command `signoff`. `signoff run signoff/shatemp.toml` judges every row of the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason.
 
 ## Documents
 
 - doc/design_review.rst: the review findings and the run that covers each.
 - doc/design_failures.rst: failures seen in simulation, with cause and fix.
+- doc/records/: the long sweeps named above.
 - doc/gmid/: gm/ID tables of sg13_lv_nmos and sg13_lv_pmos, generated by scripts/gmid.py.
