@@ -5,13 +5,15 @@ shatemp is an on-die temperature sensor IP for a processor on IHP SG13G2. It rea
     mu = N_P / (N_P + lambda * N_C),    T = A * mu + B + C2 * mu^2
 
 ```
- shatemp_front ─────────────────────────────────────────────────────────────┐
- │ shatemp_core (drawn): start-up ─► CVM: cascoded PMOS mirror (GD, GM)      │
- │   + NMOS voltage mirror, I_B ─► A ● D1, B ─ R_SIL ─ C ● D8, T ● D_T,       │
+ shatemp_front ──────────────────────────────────────────────────────────────┐
+ │ shatemp_core (drawn): start-up, CVM with cascoded PMOS mirror (GD, GM)    │
+ │   and NMOS voltage mirror; I_B into A ● D1, B ─ R_SIL ─ C ● D8, T ● D_T;  │
  │   R_P and R_C from one rppd unit                                          │
- │ shatemp_vi_ptat: V_A - V_C on R_P ─► I_P   shatemp_vi_ctat: V_T on R_C ─► I_C │
- │ shatemp_trim: TRIM[7:0] offset on V_SG     shatemp_steer: CAL, SWAP        │
- └───────────────── IPO ───────────── ICO ─────────────────────────────────┘
+ │ shatemp_vi_ptat: V_A - V_C on R_P ─► I_P                                  │
+ │ shatemp_vi_ctat: V_T on R_C ─► I_C                                        │
+ │ shatemp_trim: TRIM[7:0] offset on V_SG                                    │
+ │ shatemp_steer: CAL and SWAP steering                                      │
+ └───────────────── IPO ───────────── ICO ───────────────────────────────────┘
                      │                 │
             shatemp_cco (CCO_P)   shatemp_cco (CCO_C) ◄─ shatemp_dac ◄─ DAC[5:0]
                      │ FP              │ FC
