@@ -54,7 +54,8 @@ typ: rtl gds
 # RECORDS OUTSIDE CI
 corners: rtl gds
 	$(PYTHON) scripts/corners.py --jobs $(JOBS) --record doc/records/corners.md loop trim ccostep
-	$(PYTHON) scripts/corners.py --jobs $(JOBS) --record doc/records/corners_startup.md startup supply
+	$(PYTHON) scripts/corners.py --jobs $(JOBS) --record doc/records/corners_startup.md startup
+	$(PYTHON) scripts/corners.py --jobs $(JOBS) --record doc/records/corners_supply.md supply
 	$(PYTHON) scripts/corners.py --jobs $(JOBS) --record doc/records/corners_conversion.md conversion
 
 crossings: rtl gds

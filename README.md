@@ -53,9 +53,9 @@ The table is spec/table.md of the CI run (`bash .ci/run`, which calls `make test
 | Block | File | Contents |
 |---|---|---|
 | shatemp_core | cells/shatemp_core.spice | the drawn core: CVM with start-up and cascode line PC, DTMOST array, R_SIL, R_P and R_C |
-| shatemp_cvm | cells/shatemp_cvm.spice | cascoded PMOS mirror (GD, GM), NMOS voltage mirror with its replica-biased cascode, start-up |
+| shatemp_cvm | cells/shatemp_cvm.spice | cascoded PMOS mirror (GD, GM), NMOS voltage mirror with its replica-biased cascode, R_SIL, start-up |
 | shatemp_dtmost_array | cells/shatemp_dtmost.spice | D1, D_T, D_R and eight D8 units, each its own instance |
-| shatemp_res | cells/shatemp_res.spice | R_SIL, and R_P (6) and R_C (25) from one 2/80 um rppd unit |
+| shatemp_res | cells/shatemp_res.spice | R_P (6) and R_C (25) from one 2/80 um rppd unit |
 | shatemp_vi_ptat | cells/shatemp_vi_ptat.spice | V_A - V_C on R_P through NMOS followers that exchange roles with SWAP |
 | shatemp_vi_ctat | cells/shatemp_vi_ctat.spice | V_T on R_C, same follower exchange |
 | shatemp_trim | cells/shatemp_trim.spice | bipolar TRIM[7:0] offset on V_SG from its own DTMOST reference on rppd |
@@ -93,7 +93,7 @@ The sweeps that are too long for CI are committed as records, each naming the co
 | Record | Command | Contents |
 |---|---|---|
 | doc/records/corners.md | `make corners` | loop, trim and CCO step benches at tt, ss and ff, 1.08 and 1.32 V, -40 and 125 C, and I_B's drift |
-| doc/records/corners_startup.md, corners_conversion.md | `make corners` | startup, supply and conversion benches over the same grid, not run yet (signoff/pending, corners_long) |
+| doc/records/corners_startup.md, corners_supply.md, corners_conversion.md | `make corners` | startup, supply and conversion benches over the same grid, not run yet (signoff/pending, corners_long) |
 | doc/records/crossings.md, crossings_startup.md | `make crossings` | the short benches at crossed corners (slow and cold, fast and hot at 1.08 V, MOS against passives) |
 | doc/records/mc_*.md | `make mc SEED=7` | mismatch decks, ten samples at tt, ss and ff: nominal, mean, sigma and worst sample |
 | doc/records/dtmost_reading.md | `make dtmost` | what the one-point trim leaves of the DTMOST corner shifts |
