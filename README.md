@@ -93,7 +93,8 @@ The sweeps that are too long for CI are committed as records, each naming the co
 | Record | Command | Contents |
 |---|---|---|
 | doc/records/corners.md | `make corners` | loop, trim and CCO step benches at tt, ss and ff, 1.08 and 1.32 V, -40 and 125 C, and I_B's drift |
-| doc/records/corners_startup.md, corners_supply.md, corners_conversion.md | `make corners` | startup, supply and conversion benches over the same grid, not run yet (signoff/pending, corners_long) |
+| doc/records/corners_startup.md, corners_supply.md | `make corners` | startup and supply benches over the same grid |
+| doc/records/corners_conversion.md | `make corners` | conversion over the same grid, not run yet (signoff/pending, corners_long) |
 | doc/records/crossings.md, crossings_startup.md | `make crossings` | the short benches at crossed corners (slow and cold, fast and hot at 1.08 V, MOS against passives) |
 | doc/records/mc_*.md | `make mc SEED=7` | mismatch decks, ten samples at tt, ss and ff: nominal, mean, sigma and worst sample |
 | doc/records/dtmost_reading.md | `make dtmost` | what the one-point trim leaves of the DTMOST corner shifts |
