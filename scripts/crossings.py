@@ -11,7 +11,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from corners import ROOT, run, table  # noqa: E402
+from corners import ROOT, choose, run, table  # noqa: E402
 
 CROSSINGS = [
     ("ss_cold_high", "ss", 1.32, -40, "wcs"),
@@ -51,10 +51,7 @@ def main(argv=None):
     parser.add_argument("--record", type=Path, default=ROOT / "doc/records/crossings.md")
     parser.add_argument("benches", nargs="*")
     args = parser.parse_args(argv)
-    chosen = args.benches or list(BENCHES)
-    unknown = [bench for bench in chosen if bench not in BENCHES]
-    if unknown:
-        parser.error(f"unknown bench: {', '.join(unknown)}")
+    chosen = choose(parser, args.benches, BENCHES)
 
     config = configuration()
     names = ",".join(name for name, *_ in CROSSINGS)
