@@ -54,3 +54,13 @@ The first trim injected I_B copies into R_C's top node, so the injected voltage 
 Trim decode slowing every transient bench
 -----------------------------------------
 With a NAND and an inverter for every bit on both sides, the bipolar trim held about 240 transistors, and a 6 us transient of the sensor without its controller took 45 % longer than with the first trim (101 s against 70 s, run side by side). The positive units now pass two series NMOS switches, one on TRIM7 and one on the bit, which need no decode, and the same run takes 90 s. An NMOS dump on the negative side's middle nodes was tried as well, but with its gate at VSS it leaks 1 to 10 nA at ff, 125 C and moved the injected voltage at code 44 by 1.4 mV, so those dumps stay PMOS.
+
+Reading of the DTMOST array at the process corners
+--------------------------------------------------
+Review cases S5 and S6 come from the array alone, run from bench currents over -40 to 125 C with the one-point V_SG offset found at 25 C (`python3 scripts/dtmost_reading.py`, doc/records/dtmost_reading.md). As drawn (units of 80/4 um), the MOS part leaves +1.49 C at ss and -3.57 C at ff at 125 C, and I_B's spread with rsil (0.69 uA at ss, 0.95 uA at ff, against 0.80) leaves +2.11 and -2.56 C at tt. Together, at the sensor's own ss and ff, that is +3.83 and -5.49 C. The cause at ff is D8: its drain is at VSS, so its V_SD is its V_SG, under 3 U_T at 125 C. The cause of the rest is that V_SG of D_T moves by n U_T ln(I_B), a PTAT shift that an offset on V_SG removes at 25 C only. Three changes of the array were run with the same script, none of them in the drawn core yet:
+
+- D1 and D8 gates and wells 0.1 V above their drains (`--raise 0.1`): ff at 0.80 uA goes from -3.57 to -0.48 C and ss from +1.49 to +0.96 C, but the I_B part stays (+2.33 and -2.60 C at tt), so the sensor's ss and ff read +3.30 and -3.23 C. The 0.1 V comes out of the CVM's headroom at ss, 1.08 V, -40 C, where XMN2's cascode already runs in triode (see I_B drifting, above). Best of the three.
+- The same with wider units for deeper weak inversion: 120 um gives +4.42 and -3.32 C, 160 um +5.88 and -3.82 C, and 320 um +10.26 and -6.12 C. The slow corner gets worse as the density falls.
+- The same with narrower units (40 um): +3.55 and -3.66 C, with the I_B part at +2.99 and -3.35 C at tt.
+
+No size of the array removes the I_B part. It needs D_T biased by a current that does not follow rsil's sheet resistance, which changes the core and its drawing; that goes with the model, whose temp_error at ss and ff judges it, and stands in signoff/pending as corner_reading.
