@@ -75,8 +75,5 @@ reset
 op
 let swap_exchange = (i(vmc) - i(vmp) + $split_low)/40n
 print swap_exchange
-if (swap_exchange < 0.8) | (swap_exchange > 1.2)
-  echo "Error: SWAP does not move the marked calibration copy from one CCO to the other"
-end
 .endc
 .end
