@@ -26,9 +26,7 @@ XRCU rcu 0 0 rppd w=2u l=80u
 set num_threads=1
 * Codes 44 and 212 are 84 steps from 128, about the 33 mV that ss and ff need.
 * V_inj = (I_C at 128 - I_C at the code) R_C.
-* Each point is an operating point checked on the loops that settle slowest. One that fails
-* there came from a transient operating point that had not settled, so it is solved again
-* along a supply ramp, each step starting from the last.
+* Each point is solved by trim_point.inc.
 let vsup = @vsup[dc]
 let k = 0
 foreach celsius -40 25 125
@@ -39,21 +37,15 @@ foreach celsius -40 25 125
   end
   foreach code $codes
     alterparam trim=$code
-    reset
-    option temp=$celsius
-    op
-    let settled = abs(v(xfront.xtrim.oa) - v(xfront.xtrim.sa)) lt 2e-3 and abs(v(xfront.xtrim.ob) - v(xfront.xtrim.sb)) lt 2e-3 and abs(v(xfront.xt) - v(xfront.t)) lt 10e-3
-    if settled
-      let ic = i(vmc)
-      let iru = i(vrcu)
-      let vt = v(xfront.t)
-    else
-      echo "Note: trim $code at $celsius C solved again along a supply ramp"
-      dc vsup 0 $&vsup 0.1
-      let last = length(i(vmc)) - 1
+.include trim_point.inc
+    if $ramped = 1
       let ic = i(vmc)[last]
       let iru = i(vrcu)[last]
       let vt = v(xfront.t)[last]
+    else
+      let ic = i(vmc)
+      let iru = i(vrcu)
+      let vt = v(xfront.t)
     end
     let rc = 25 * 0.1 / abs(iru)
     set ic{$&k} = $&ic

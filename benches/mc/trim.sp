@@ -30,8 +30,7 @@ ETRIM7 trim7 0 vdd 0 {floor(trim/128)-2*floor(trim/256)}
 
 .control
 set num_threads=1
-* A point that fails the check on the slowest loops came from a transient operating point that
-* had not settled, so it is solved again along a supply ramp.
+* Each point is solved by trim_point.inc.
 let vsup = @vsup[dc]
 let r0 = 1.0792
 let k = 0
@@ -49,25 +48,19 @@ foreach celsius 25 -40 125
       alterparam trim=$code
       alterparam swap_on=0
     end
-    reset
-    option temp=$celsius
-    op
-    let settled = abs(v(xfront.xtrim.oa) - v(xfront.xtrim.sa)) lt 2e-3 and abs(v(xfront.xtrim.ob) - v(xfront.xtrim.sb)) lt 2e-3 and abs(v(xfront.xt) - v(xfront.t)) lt 10e-3
-    if settled
-      let ic = i(vmc)
-      let ip = i(vmp)
-      let xt = v(xfront.xt)
-      let vt = v(xfront.t)
-      let ptat = v(xfront.xa) - v(xfront.xc)
-    else
-      echo "Note: trim $code at $celsius C solved again along a supply ramp"
-      dc vsup 0 $&vsup 0.1
-      let last = length(i(vmc)) - 1
+.include ../trim_point.inc
+    if $ramped = 1
       let ic = i(vmc)[last]
       let ip = i(vmp)[last]
       let xt = v(xfront.xt)[last]
       let vt = v(xfront.t)[last]
       let ptat = v(xfront.xa)[last] - v(xfront.xc)[last]
+    else
+      let ic = i(vmc)
+      let ip = i(vmp)
+      let xt = v(xfront.xt)
+      let vt = v(xfront.t)
+      let ptat = v(xfront.xa) - v(xfront.xc)
     end
     let rc = xt / abs(@n.xfront.xcore.xres.xrc1.nr1[ibody])
     set ic{$&k} = $&ic
