@@ -49,7 +49,7 @@ With XIN, XFIX and every DAC weight four times larger, the CCO_C input node carr
 
 Trim voltage following I_B
 --------------------------
-The first trim injected I_B copies into R_C's top node, so the injected voltage followed I_B times R_C, about +420 ppm/K by the kit's models, and code 128 already stood at 51 mV. At the codes that ss needs it moved by 1 to 3 mV over -40 to 125 C. The trim is now bipolar, and its unit current comes from its own reference: two DTMOST units at a density ratio of 8 drive R_PTAT (4 rppd units) and R_CTAT (13 units), so the current is (V_SG + 3.25 dV_SG)/R on the same resistor type as R_C. At ±33 mV the injected voltage now moves by 0.40 to 0.48 mV at tt, 0.50 to 0.52 mV at ss, and 0.40 and 0.90 to 0.96 mV at ff, against the 0.3 mV that the budget allows. A 12 to 4 ratio was worse (0.48 and 0.69 mV at tt, 0.58 and 1.29 mV at ff). What is left at tt is the reference's curvature, 0.34 mV between 25 C and the ends, which no resistor ratio removes, and the sourcing half loses headroom at ff, 125 C.
+The first trim injected I_B copies into R_C's top node, so the injected voltage followed I_B times R_C, about +420 ppm/K by the kit's models, and code 128 already stood at 51 mV. At the codes that ss needs it moved by 1 to 3 mV over -40 to 125 C. The trim is now bipolar, and its unit current comes from its own reference: two DTMOST units at a density ratio of 8 drive R_PTAT (4 rppd units) and R_CTAT (13 units), so the current is (V_SG + 3.25 dV_SG)/R on the same resistor type as R_C. At ±33 mV the injected voltage now moves by 0.47 to 0.48 mV at tt, 0.50 to 0.52 mV at ss, and 0.40 and 0.90 to 0.96 mV at ff, against the 0.3 mV that the budget allows. A 12 to 4 ratio was worse (0.48 and 0.69 mV at tt, 0.58 and 1.29 mV at ff). What is left at tt is the reference's curvature, 0.34 mV between 25 C and the ends, which no resistor ratio removes, and the sourcing half loses headroom at ff, 125 C.
 
 Trim decode slowing every transient bench
 -----------------------------------------
@@ -64,3 +64,7 @@ Review cases S5 and S6 come from the array alone, run from bench currents over -
 - The same with narrower units (40 um): +3.55 and -3.66 C, with the I_B part at +2.99 and -3.35 C at tt.
 
 No size of the array removes the I_B part. It needs D_T biased by a current that does not follow rsil's sheet resistance, which changes the core and its drawing; that goes with the model, whose temp_error at ss and ff judges it, and stands in signoff/pending as corner_reading.
+
+Trim benches' supply ramp stopping short of the supply
+------------------------------------------------------
+A trim point whose operating point has not settled is solved again along a supply ramp. The ramp stepped by 0.1 V, and ngspice's DC sweep ends at the last step that does not pass its end, so at 1.08 and 1.32 V those points were solved at 1.0 and 1.3 V. The logs of the corner, crossing and mismatch runs show the ramp at 35 points, among them tt at 1.08 V, where the drift at +33 mV read 0.40 mV instead of 0.47 mV. The ramp's step now divides the supply, the two trim benches share the point solver (benches/trim_point.inc), which fails a ramp that ends away from the supply, and doc/records/corners.md, crossings.md and mc_trim.md were made again.

@@ -117,7 +117,7 @@ First transistor cut and its revision
      - high
      - The trim voltage followed I_B times R_C, so at the ss codes it moved 1 to 3 mV over the range.
      - The unit current comes from the trim's own reference, (V_SG + 3.25 dV_SG)/R on rppd, two DTMOST units at a density ratio of 8 over 4 and 13 rppd units, so it cancels rppd's TC instead of following I_B. The trim is bipolar.
-     - The trim bench (`signoff sim signoff/shatemp.toml trim --corner tt,ss,ff`, and `make corners` at both supplies): at codes 44 and 212 (about ±33 mV) the injected voltage moves by 0.40 to 0.48 mV at tt, 0.50 to 0.52 mV at ss, and 0.40 and 0.90 to 0.96 mV at ff over -40, 25 and 125 C at 1.08 and 1.32 V. The step is 0.37 to 0.43 mV and the span ±48 to ±54 mV. The 0.3 mV target is missed (signoff/pending, trim_drift, with its attempts).
+     - The trim bench (`signoff sim signoff/shatemp.toml trim --corner tt,ss,ff`, and `make corners` at both supplies): at codes 44 and 212 (about ±33 mV) the injected voltage moves by 0.47 to 0.48 mV at tt, 0.50 to 0.52 mV at ss, and 0.40 and 0.90 to 0.96 mV at ff over -40, 25 and 125 C at 1.08 and 1.32 V. The step is 0.37 to 0.43 mV and the span ±48 to ±54 mV. The 0.3 mV target is missed (signoff/pending, trim_drift, with its attempts).
    * - C4
      - high
      - I_B rose by 660 ppm/K at tt, because XMN2 sat at a self-cascode's 4 U_T of V_DS while XMN1 is a diode, and the kit's NMOS moves V_GS by about 20 mV per volt of V_DS.
@@ -157,7 +157,7 @@ First transistor cut and its revision
      - medium
      - The unipolar trim stood at 51 mV at code 128, and I_B's TC moved the whole injection.
      - Code 128 injects nothing. Codes above 128 source units into R_C's top node, codes below source them into the CTAT output. The constants were refitted with the bipolar trim.
-     - benches/mc/trim.sp (`make mc`, doc/records/mc_trim.md, ten samples): the injected voltage that brings I_C/I_P at 25 C to tt's nominal ratio is 36.4 mV at ss and -37.9 mV at ff, with 0.53 to 0.54 mV sigma from V_SG of D_T, the CTAT follower and the PTAT path. With 3 sigma that is 38.0 and -39.6 mV, inside spans of 53.9 and -48.4 mV (worst samples 50.9 and -45.4 mV). The step is 0.37 to 0.42 mV with 0.01 mV sigma, and every sample's carries are monotonic (0.06 to 1.6 LSB).
+     - benches/mc/trim.sp (`make mc`, doc/records/mc_trim.md, ten samples): the injected voltage that brings I_C/I_P at 25 C to tt's nominal ratio is 36.4 mV at ss and -37.9 mV at ff, with 0.52 to 0.54 mV sigma from V_SG of D_T, the CTAT follower and the PTAT path. With 3 sigma that is 38.0 and -39.6 mV, inside spans of 53.9 and -48.4 mV (worst samples 50.9 and -45.4 mV). The step is 0.37 to 0.42 mV with 0.01 mV sigma, and every sample's carries are monotonic (0.05 to 1.6 LSB).
    * - C12
      - medium
      - A gain error on I_P/I_C is cancelled at 25 C only. The first cut's output mirrors gave 0.28 % sigma before R_P against R_C.
@@ -195,4 +195,4 @@ Block runs of this cut
 Crossed corners
 ---------------
 
-Each block's shortest bench ran once at six crossings of the specification's ranges: ss at -40 C and 1.32 V, ff at 125 C and 1.08 V, and ss and ff each against the other kind of resistors and capacitors (doc/records/crossings.md, doc/records/crossings_startup.md). Nothing stopped working and no row was missed. Start-up settles within 0.17 %, the loop gain is 0.48 to 0.53 with I_B at 0.69 to 0.94 uA, the supply bench reads 0.019 to 0.080 C, and the CCO_C period is within 0.12 % 16 us after a step. One case failed on the way: at ss, -40 C, 1.32 V the loop bench's operating point did not converge from a cold start once the bipolar trim was in, so every bench that holds the trim now seeds its reference's nodes. The trim drift is larger at ff with slow passives (1.18 mV) and at ss with fast passives (0.71 mV) than at the locked corners, and stands with trim_drift in signoff/pending.
+Each block's shortest bench ran once at six crossings of the specification's ranges: ss at -40 C and 1.32 V, ff at 125 C and 1.08 V, and ss and ff each against the other kind of resistors and capacitors (doc/records/crossings.md, doc/records/crossings_startup.md). Nothing stopped working and no row was missed. Start-up settles within 0.17 %, the loop gain is 0.48 to 0.53 with I_B at 0.69 to 0.94 uA, the supply bench reads 0.019 to 0.080 C, and the CCO_C period is within 0.12 % 16 us after a step. One case failed on the way: at ss, -40 C, 1.32 V the loop bench's operating point did not converge from a cold start once the bipolar trim was in, so every bench that holds the trim now seeds its reference's nodes. The trim drift is larger at ff with slow passives (1.17 mV) and at ss with fast passives (0.71 mV) than at the locked corners, and stands with trim_drift in signoff/pending.
