@@ -71,6 +71,7 @@ mc:
 
 dtmost:
 	$(PYTHON) scripts/dtmost_reading.py --record doc/records/dtmost_reading.md
+	$(PYTHON) scripts/dtmost_reading.py --raise 0.1 --width 40,80,120,160,320 --record doc/records/dtmost_reading_raised.md
 
 # GENERATORS
 constants:

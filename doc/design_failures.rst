@@ -57,9 +57,9 @@ With a NAND and an inverter for every bit on both sides, the bipolar trim held a
 
 Reading of the DTMOST array at the process corners
 --------------------------------------------------
-Review cases S5 and S6 come from the array alone, run from bench currents over -40 to 125 C with the one-point V_SG offset found at 25 C (`python3 scripts/dtmost_reading.py`, doc/records/dtmost_reading.md). As drawn (units of 80/4 um), the MOS part leaves +1.49 C at ss and -3.57 C at ff at 125 C, and I_B's spread with rsil (0.69 uA at ss, 0.95 uA at ff, against 0.80) leaves +2.11 and -2.56 C at tt. Together, at the sensor's own ss and ff, that is +3.83 and -5.49 C. The cause at ff is D8: its drain is at VSS, so its V_SD is its V_SG, under 3 U_T at 125 C. The cause of the rest is that V_SG of D_T moves by n U_T ln(I_B), a PTAT shift that an offset on V_SG removes at 25 C only. Three changes of the array were run with the same script, none of them in the drawn core yet:
+Review cases S5 and S6 come from the array alone, run from bench currents over -40 to 125 C with the one-point V_SG offset found at 25 C (`python3 scripts/dtmost_reading.py`, doc/records/dtmost_reading.md). As drawn (units of 80/4 um), the MOS part leaves +1.49 C at ss and -3.57 C at ff at 125 C, and I_B's spread with rsil (0.69 uA at ss, 0.95 uA at ff, against 0.80) leaves +2.11 and -2.56 C at tt. Together, at the sensor's own ss and ff, that is +3.83 and -5.49 C. The cause at ff is D8: its drain is at VSS, so its V_SD is its V_SG, under 3 U_T at 125 C. The cause of the rest is that V_SG of D_T moves by n U_T ln(I_B), a PTAT shift that an offset on V_SG removes at 25 C only. Three changes of the array were run with the same script (`make dtmost`, doc/records/dtmost_reading_raised.md), none of them in the drawn core yet:
 
-- D1 and D8 gates and wells 0.1 V above their drains (`--raise 0.1`): ff at 0.80 uA goes from -3.57 to -0.48 C and ss from +1.49 to +0.96 C, but the I_B part stays (+2.33 and -2.60 C at tt), so the sensor's ss and ff read +3.30 and -3.23 C. The 0.1 V comes out of the CVM's headroom at ss, 1.08 V, -40 C, where XMN2's cascode already runs in triode (see I_B drifting, above). Best of the three.
+- D1 and D8 gates and wells 0.1 V above their drains (`--raise 0.1`, 80 um units as drawn): ff at 0.80 uA goes from -3.57 to -0.48 C and ss from +1.49 to +0.96 C, but the I_B part stays (+2.33 and -2.60 C at tt), so the sensor's ss and ff read +3.30 and -3.23 C. The 0.1 V comes out of the CVM's headroom at ss, 1.08 V, -40 C, where XMN2's cascode already runs in triode (see I_B drifting, above). Best of the three.
 - The same with wider units for deeper weak inversion: 120 um gives +4.42 and -3.32 C, 160 um +5.88 and -3.82 C, and 320 um +10.26 and -6.12 C. The slow corner gets worse as the density falls.
 - The same with narrower units (40 um): +3.55 and -3.66 C, with the I_B part at +2.99 and -3.35 C at tt.
 

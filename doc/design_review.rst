@@ -184,13 +184,13 @@ Block runs of this cut
    * - S5
      - high
      - The D8 units sit at V_SG = 0.095 V at ff, 125 C. A DTMOST's drain is at VSS, so its V_SD is its V_SG, under 3 U_T there, and the D8 side loses current. dV_SG at ff, 125 C is 2.4 % below tt's shape, about -3.6 C after the one-point trim.
-     - Not fixed in this cut. Raising the gates and wells of D1 and D8 0.1 V above VSS removes it (-0.48 C at ff, 125 C, `python3 scripts/dtmost_reading.py --raise 0.1`), but costs 0.1 V of the CVM's headroom at ss, 1.08 V, -40 C, where XMN2's cascode is already in triode. doc/design_failures.rst (Reading of the DTMOST array at the process corners) has the three changes run.
-     - scripts/dtmost_reading.py (doc/records/dtmost_reading.md); temp_error at ff in the model. Listed in signoff/pending (corner_reading).
+     - Not fixed in this cut. Raising the gates and wells of D1 and D8 0.1 V above VSS removes it (-0.48 C at ff, 125 C, doc/records/dtmost_reading_raised.md), but costs 0.1 V of the CVM's headroom at ss, 1.08 V, -40 C, where XMN2's cascode is already in triode. doc/design_failures.rst (Reading of the DTMOST array at the process corners) has the three changes run.
+     - `make dtmost` (doc/records/dtmost_reading.md, dtmost_reading_raised.md); temp_error at ff in the model. Listed in signoff/pending (corner_reading).
    * - S6
      - high
      - I_B follows rsil's sheet resistance, 0.69 uA at ss and 0.95 uA at ff. V_SG of D_T moves by U_T ln(I_B), a PTAT error, and dV_SG moves too because D1 is near moderate inversion. An offset on V_SG cannot remove either: about +2.1 and -2.6 C at 125 C at tt with those currents, +3.8 C at ss and -5.5 C at ff with the MOS corner included.
      - Not fixed in this cut. No size of the array removes it: with D1 and D8 raised 0.1 V, units of 40, 80, 120 and 160 um leave +2.3 to +3.0 C and -2.0 to -3.4 C at tt with I_B at 0.69 and 0.95 uA, and the sensor's ss and ff read +3.30 and -3.23 C at best (80 um). It needs D_T biased by a current that does not follow rsil, a change of the core taken with the model.
-     - scripts/dtmost_reading.py; temp_error at ss and ff in the model. Listed in signoff/pending (corner_reading).
+     - `make dtmost` (doc/records/dtmost_reading.md, dtmost_reading_raised.md); temp_error at ss and ff in the model. Listed in signoff/pending (corner_reading).
 
 Crossed corners
 ---------------

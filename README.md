@@ -97,7 +97,7 @@ The sweeps that are too long for CI are committed as records, each naming the co
 | doc/records/corners_conversion.md | `make corners` | conversion over the same grid, not run yet (signoff/pending, corners_long) |
 | doc/records/crossings.md, crossings_startup.md | `make crossings` | the short benches at crossed corners (slow and cold, fast and hot at 1.08 V, MOS against passives) |
 | doc/records/mc_*.md | `make mc SEED=7` | mismatch decks, ten samples at tt, ss and ff: nominal, mean, sigma and worst sample |
-| doc/records/dtmost_reading.md | `make dtmost` | what the one-point trim leaves of the DTMOST corner shifts |
+| doc/records/dtmost_reading.md, dtmost_reading_raised.md | `make dtmost` | what the one-point trim leaves of the DTMOST corner shifts, as drawn and with D1 and D8 raised 0.1 V at five unit widths (review cases S5, S6) |
 
 ## Use
 
