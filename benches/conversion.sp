@@ -19,6 +19,9 @@ VMEAS vdd vdd_ip 0
 * SENSOR
 XDUT vdd_ip 0 cal swap dac0 dac1 dac2 dac3 dac4 dac5 0 0 0 0 0 0 0 vdd_ip fp fc shatemp
 
+* OPERATING POINT AID
+* The trim reference carries a few nA, and from a cold start Newton can miss its biased state.
+.nodeset v(xdut.xfront.xtrim.ya)={vdd-0.4} v(xdut.xfront.xtrim.yb)={vdd-0.43} v(xdut.xfront.xtrim.hsa)={vdd}
 
 * BENCH CLOCK AND RESET
 VCLK clk_src 0 pulse(0 {vdd} 0.5u 5n 5n 495n 1u)

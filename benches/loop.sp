@@ -18,6 +18,9 @@ LBREAK gd gm 1e9
 CINJ gm inj 1
 VINJ inj 0 dc 0 ac 1
 
+* OPERATING POINT AID
+* The trim reference carries a few nA, and from a cold start Newton can miss its biased state.
+.nodeset v(xfront.xtrim.ya)={vdd-0.4} v(xfront.xtrim.yb)={vdd-0.43} v(xfront.xtrim.hsa)={vdd}
 
 .control
 op

@@ -9,6 +9,9 @@ XOSC vdd 0 ipo_cco ico_cco dac0 dac1 dac2 dac3 dac4 dac5 fp fc shatemp_osc
 XCFP fp 0 cparasitic c=5f ; counter input
 XCFC fc 0 cparasitic c=5f
 
+* OPERATING POINT AID
+* The trim reference carries a few nA, and from a cold start Newton can miss its biased state.
+.nodeset v(xfront.xtrim.ya)={vdd-0.4} v(xfront.xtrim.yb)={vdd-0.43} v(xfront.xtrim.hsa)={vdd}
 
 * CONTROL LEVELS
 * Each level follows the supply node, so it ramps with it.

@@ -18,8 +18,8 @@ VRCU rcu 0 0.1
 XRCU rcu 0 0 rppd w=2u l=80u
 
 * OPERATING POINT AID
-* The trim reference seeds its own nodes. A 1e12 ohm shunt on every node moves at most 1 pA per
-* volt, against a 1.5 nA step.
+* The trim reference's nodes are seeded in sensor_open.inc. A 1e12 ohm shunt on every node moves
+* at most 1 pA per volt, against a 1.5 nA step.
 .option rshunt=1e12
 
 .control

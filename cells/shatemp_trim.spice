@@ -6,12 +6,6 @@
 * the same resistor type as R_C, so the injected voltage is flat and does not follow I_B. The
 * 13 to 4 unit ratio of R_CTAT to R_PTAT sets its TC.
 
-* OPERATING POINT AID
-* The references carry a few nA, and from a cold start Newton can miss their biased state. Their
-* gate lines are seeded at 1.2 V less their V_SG, which lands in the biased state from 1.08 to
-* 1.32 V and -40 to 125 C; a seed only starts the solution and leaves no mark on it.
-.nodeset v(YA)=0.8 v(YB)=0.77 v(HSA)=1.2
-
 * REFERENCE A
 XMPRA PRA GM VDD VDD sg13_lv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; I_B/16 into the replica and D_A
 XMPRAC GA PC PRA VDD sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u

@@ -27,6 +27,7 @@ ETRIM7 trim7 0 vdd 0 {floor(trim/128)-2*floor(trim/256)}
 * OPERATING POINT AID
 * A 1e12 ohm shunt on every node moves at most 1 pA per volt, against a 1.5 nA step.
 .option rshunt=1e12
+.nodeset v(xfront.xtrim.ya)={vdd-0.4} v(xfront.xtrim.yb)={vdd-0.43} v(xfront.xtrim.hsa)={vdd}
 
 .control
 set num_threads=1
