@@ -68,3 +68,7 @@ No size of the array removes the I_B part. It needs D_T biased by a current that
 Trim benches' supply ramp stopping short of the supply
 ------------------------------------------------------
 A trim point whose operating point has not settled is solved again along a supply ramp. The ramp stepped by 0.1 V, and ngspice's DC sweep ends at the last step that does not pass its end, so at 1.08 and 1.32 V those points were solved at 1.0 and 1.3 V. The logs of the corner, crossing and mismatch runs show the ramp at 35 points, among them tt at 1.08 V, where the drift at +33 mV read 0.40 mV instead of 0.47 mV. The ramp's step now divides the supply, the two trim benches share the point solver (benches/trim_point.inc), which fails a ramp that ends away from the supply, and doc/records/corners.md, crossings.md and mc_trim.md were made again.
+
+Trim reference seeded in its cell
+---------------------------------
+Four benches carried the same .nodeset line for the trim reference, so the seed was moved into shatemp_trim itself, at the values for 1.2 V. The loop and trim benches gave the same figures at tt and at the six crossings, but the conversion, whose operating point is taken at 0 V supply before its ramp, then warned of a singular matrix at the reference's resistor nodes and ran much longer: 56, 47 and 70 minutes at tt, ff and ss in the CI run of commit ffa0522 against 27, 42 and 57 in that of ce46389, and at tt, side by side on one machine, 30.8 minutes with the seed in the benches and 48.5 with it in the cell (`signoff sim signoff/shatemp.toml conversion --corner tt` on clones of commits c6418a5 and ffa0522). In `make corners`, made with the seed in the cell, the conversion at tt, -40 C did not finish within its 90 minutes. The seed is back in the benches (commit 58da2d2), where the conversion's took 30.8 minutes.

@@ -25,7 +25,9 @@ In calibration the two CCOs run on two copies of I_B, which SWAP exchanges halfw
 
 ## Results
 
-The table is spec/table.md of the CI run (`bash .ci/run`, which calls `make test` and so `signoff run` on signoff/shatemp.toml and signoff/shatemp_core.toml) on a clean clone of commit ce46389, 2026-12-20, which took 82 minutes on 8 cores with crossed-corner runs beside it for part of that time. Its verdict for shatemp was SIGNOFF OPEN: the six transistor rows are met at tt, ss and ff, startup and cvm_stability on the extracted core, and everything that failed stands in signoff/pending. The planted fault follower_cascode_on_drain took supply_sensitivity to 10.2 C at ss. For shatemp_core the same run gave SIGNOFF PASS, with zero DRC errors in the kit's deck, an LVS match, core_stability met on the extracted core, and the planted fault dummy_on_sensing_node caught by LVS. The rows on the model, the logic bench and the flow are not built yet.
+The table is spec/table.md of the CI run (`bash .ci/run`, which calls `make test` and so `signoff run` on signoff/shatemp.toml and signoff/shatemp_core.toml) on a clean clone of commit ffa0522, 2026-12-21, which took 95 minutes on 8 cores with record runs beside it for part of that time. Its verdict for shatemp was SIGNOFF OPEN: the six transistor rows and the project's row swap_exchange are met at tt, ss and ff, startup and cvm_stability on the extracted core, and everything that failed stands in signoff/pending. The planted fault follower_cascode_on_drain took supply_sensitivity to 10.2 C at ss, and swap_exchanges_nothing took swap_exchange to -3.9e-7 at ff, 125 C. For shatemp_core the same run gave SIGNOFF PASS, with zero DRC errors in the kit's deck, an LVS match, core_stability met on the extracted core, and the planted fault dummy_on_sensing_node caught by LVS. The rows on the model, the logic bench and the flow are not built yet.
+
+In that commit the trim reference was seeded in its cell, which slowed the conversion (doc/design_failures.rst, Trim reference seeded in its cell). Commit 58da2d2 seeds it in the benches again, so its cells and the benches that the rows read are those of commits ce46389 and c6418a5, apart from the startup bench's SWAP check, now the row swap_exchange. The whole CI has not run on 58da2d2. Its startup, supply and loop benches ran at tt, ss and ff with `signoff sim`, and gave supply_sensitivity 0.0058 to 0.072 C, startup 0.00069 to 0.153 %, cvm_stability 0.508 to 0.538 and swap_exchange 0.9997 to 0.99999; swap_exchanges_nothing applied to a copy took swap_exchange to -6.7e-8 at ss, -40 C. Its conversion bench and cells, run at tt on a clone of c6418a5, gave 0.26888 C for conversion_typical, 0.50284 counts and 14.993 uA in 30.8 minutes. These are the figures of the CI run of ce46389; where they differ from the table below, the table is ffa0522's.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -37,16 +39,17 @@ The table is spec/table.md of the CI run (`bash .ci/run`, which calls `make test
 | Resolution in a 1 ms conversion, rms, quantization and .noise estimate (model) | at most 0.15 |  | C |  |  |  | not measured |
 | Thermal noise in a 1 ms conversion, rms, an estimate from .noise (model) | no limit |  | C |  |  |  | not measured (stretch) |
 | Model against a short-window transistor conversion, from that run's mean CCO period ratio | at most 0.5 |  | C |  |  |  | not measured |
-| Reading change from 1.08 to 1.32 V at 25 C (transistors) | at most 1 | 0.072373 | C | ss temp=25 | 0.005804 | 0.072373 | met on the schematic |
-| Bias 20 us after a 10 us supply ramp ends, from its final value, at -40 and 125 C (transistors, core) | at most 2 | 0.15328 | % | ff temp=125 | 0.00068771 | 0.15328 | met on the schematic |
+| Reading change from 1.08 to 1.32 V at 25 C (transistors) | at most 1 | 0.074814 | C | ss temp=25 | 0.013577 | 0.074814 | met on the schematic |
+| Bias 20 us after a 10 us supply ramp ends, from its final value, at -40 and 125 C (transistors, core) | at most 2 | 0.15331 | % | ff temp=125 | 0.00058455 | 0.15331 | met on the schematic |
 | CVM loop gain broken at the mirror, largest magnitude at any frequency, at -40 and 125 C (transistors, core) | at most 0.7 | 0.53765 |  | ff temp=-40 | 0.50827 | 0.53765 | met on the schematic |
 | Analog supply current during a conversion at 1.2 V, 27 C (transistors) | at most 20 | 14.993 | uA | tt | 14.993 | 14.993 | met on the schematic |
-| Whole-sensor reading at 27 C from the run's mean CCO period ratio, against the die temperature (transistors, typical) | at most 3 | 0.26888 | C | tt | 0.26888 | 0.26888 | met on the schematic |
-| Whole-sensor conversion: each counted CCO total against the run's window over its mean period (transistors, every corner) | at most 2 | 0.50284 | counts | tt | 0.28646 | 0.50284 | met on the schematic |
+| Whole-sensor reading at 27 C from the run's mean CCO period ratio, against the die temperature (transistors, typical) | at most 3 | 0.26968 | C | tt | 0.26968 | 0.26968 | met on the schematic |
+| Whole-sensor conversion: each counted CCO total against the run's window over its mean period (transistors, every corner) | at most 2 | 0.50114 | counts | tt | 0.28711 | 0.50114 | met on the schematic |
 | Self-checking controller bench around the model: failed checks | at most 0 |  |  |  |  |  | not measured |
 | Icarus reset test: outputs still unknown after reset | at most 0 |  |  |  |  |  | not measured |
 | Controller through the stock OpenROAD flow: worst setup or hold slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Controller through the stock OpenROAD flow: routing and DRC violations | at most 0 |  |  |  |  |  | not measured |
+| Share of a 20 nA mark on one I_B copy that SWAP moves to the other CCO in calibration, at -40 and 125 C | at least 0.8, at most 1.2 | 0.9997 |  | ff temp=125 | 0.9997 | 0.99999 | met on the schematic |
 
 ## Blocks
 
@@ -94,7 +97,7 @@ The sweeps that are too long for CI are committed as records, each naming the co
 |---|---|---|
 | doc/records/corners.md | `make corners` | loop, trim and CCO step benches at tt, ss and ff, 1.08 and 1.32 V, -40 and 125 C, and I_B's drift |
 | doc/records/corners_startup.md, corners_supply.md | `make corners` | startup and supply benches over the same grid |
-| doc/records/corners_conversion.md | `make corners` | conversion over the same grid, not run yet (signoff/pending, corners_long) |
+| doc/records/corners_conversion.md, corners_conversion_cold.md | `make corners`, then scripts/corners.py on tt at -40 C | conversion over the same grid, made at commit 1c7a563 with the trim reference seeded in its cell; TRIM stays at 128, so ss and ff read their untrimmed corner shift (21 to 27 C). tt at -40 C and 1.32 V did not finish within 90 minutes (signoff/pending, conversion_time) |
 | doc/records/crossings.md, crossings_startup.md | `make crossings` | the short benches at crossed corners (slow and cold, fast and hot at 1.08 V, MOS against passives) |
 | doc/records/mc_*.md | `make mc SEED=7` | mismatch decks, ten samples at tt, ss and ff: nominal, mean, sigma and worst sample |
 | doc/records/dtmost_reading.md, dtmost_reading_raised.md | `make dtmost` | what the one-point trim leaves of the DTMOST corner shifts, as drawn and with D1 and D8 raised 0.1 V at five unit widths (review cases S5, S6) |
