@@ -59,8 +59,9 @@ def run_sample(deck, corner, seed, folder):
     shutil.copy(KIT / "libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
     text = deck.read_text()
     title, _, body = text.partition("\n")
-    # A deck's own includes are named from its folder; the run happens elsewhere.
-    body = re.sub(r"(?m)^(\.include\s+)([^/\s]\S*)",
+    # A deck's own relative includes are named from its folder; the run happens elsewhere. Absolute
+    # paths and those that start from a variable stay as they are.
+    body = re.sub(r"(?m)^(\.include\s+)([^/$\s]\S*)",
                   lambda match: match.group(1) + str((deck.parent / match.group(2)).resolve()), body)
     (folder / "run.sp").write_text(f"{title}\n{header(corner, seed)}\n{body}")
     environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(KIT.parent), SPICE_USERINIT_DIR=str(folder))
