@@ -74,13 +74,13 @@ ABRIDGE_READ [valid_d cal_done_d
 + count_c6 count_c5 count_c4 count_c3 count_c2 count_c1 count_c0] to_analog
 
 .control
-save time v(vdd) i(vmeas) v(fp) v(fc) v(cal) v(cal_done) v(valid) v(dac0) v(dac1) v(dac2) v(dac3) v(dac4) v(dac5)
+save time v(vdd) i(vmeas) v(fp) v(fc) v(cal) v(swap) v(cal_done) v(valid)
 + v(count_p0) v(count_p1) v(count_p2) v(count_p3) v(count_p4) v(count_p5) v(count_p6) v(count_p7)
 + v(count_p8) v(count_p9) v(count_p10) v(count_p11) v(count_p12) v(count_p13) v(count_p14)
 + v(count_c0) v(count_c1) v(count_c2) v(count_c3) v(count_c4) v(count_c5) v(count_c6) v(count_c7)
 + v(count_c8) v(count_c9) v(count_c10) v(count_c11) v(count_c12) v(count_c13) v(count_c14)
 tran 5n 322u
-write conversion.raw v(vdd) i(vmeas) v(fp) v(fc) v(cal) v(cal_done) v(valid) v(dac0) v(dac1) v(dac2) v(dac3) v(dac4) v(dac5)
+write conversion.raw v(vdd) i(vmeas) v(fp) v(fc) v(cal) v(swap) v(cal_done) v(valid)
 + v(count_p0) v(count_p1) v(count_p2) v(count_p3) v(count_p4) v(count_p5) v(count_p6) v(count_p7)
 + v(count_p8) v(count_p9) v(count_p10) v(count_p11) v(count_p12) v(count_p13) v(count_p14)
 + v(count_c0) v(count_c1) v(count_c2) v(count_c3) v(count_c4) v(count_c5) v(count_c6) v(count_c7)

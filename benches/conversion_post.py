@@ -12,11 +12,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from shatemp.edges import EdgeError, check_waveform, crossings, mean_period  # noqa: E402
 from shatemp.errors import ErrorInputError, reading_error, worst_error  # noqa: E402
 from shatemp.rawfile import RawFileError, read_raw  # noqa: E402
-from shatemp.reading import DAC_STEP, Constants, ReadingError, ratio, temperature  # noqa: E402
+from shatemp.reading import Constants, ReadingError, temperature  # noqa: E402
 
 RAW_NAME = "conversion.raw"
-SETTLE_CYCLES = 20  # after the first rising edge of cal_done
-DAC_BITS = 6
+CAL_BLANK_CYCLES = 16  # after the first rising edge of cal_done
+STEP_BLANK_CYCLES = 4  # after each SWAP change, before its half is counted
+SYNC_CYCLES = 2  # the controller's counts lag the CCO edges by its synchroniser
 COUNT_BITS = 15
 LOW_FRACTION = 0.2  # logic levels as a fraction of VDD
 HIGH_FRACTION = 0.8
@@ -34,33 +35,37 @@ class Bench:
     constants: Constants
     clock_period: float
     window_cycles: int
-    dac_step: float = DAC_STEP  # CCO_C frequency step per DAC code
 
     def __post_init__(self):
         if not isinstance(self.clock_period, Real) or not self.clock_period > 0:
             raise PostError(f"clock period {self.clock_period!r} is not a positive number")
-        if not isinstance(self.window_cycles, Integral) or self.window_cycles <= 0:
-            raise PostError(f"window length {self.window_cycles!r} is not a positive integer")
+        if not isinstance(self.window_cycles, Integral) or self.window_cycles <= 0 or self.window_cycles % 2:
+            raise PostError(f"window length {self.window_cycles!r} is not a positive even integer")
+        if self.counted_cycles < 1:
+            raise PostError(f"a half of {self.window_cycles // 2} cycles leaves nothing after its blank")
+
+    @property
+    def counted_cycles(self):
+        """Cycles counted in each half, after its blank and before the synchroniser's lag."""
+        return self.window_cycles // 2 - STEP_BLANK_CYCLES - SYNC_CYCLES
 
 
 def load_bench():
     from shatemp import constants as generated
 
     try:
-        values = {name: getattr(generated, name) for name in
-                  ("A", "B", "C2", "LAMBDA", "CLOCK_PERIOD", "WINDOW_CYCLES", "DAC_FREQUENCY_STEP")}
+        values = {name: getattr(generated, name) for name in ("A", "B", "C2", "LAMBDA", "CLOCK_PERIOD", "WINDOW_CYCLES")}
     except AttributeError as error:
         raise PostError(f"shatemp/constants.py is incomplete: {error}") from None
     missing = [name for name, value in values.items() if value is None]
     if missing:
         raise PostError(f"shatemp/constants.py is still the placeholder ({', '.join(missing)} unset)")
     constants = Constants(a=values["A"], b=values["B"], c2=values["C2"], lam=values["LAMBDA"])
-    return Bench(constants, values["CLOCK_PERIOD"], values["WINDOW_CYCLES"], values["DAC_FREQUENCY_STEP"])
+    return Bench(constants, values["CLOCK_PERIOD"], values["WINDOW_CYCLES"])
 
 
 def required_vectors():
-    names = ["time", "v(fp)", "v(fc)", "v(vdd)", "i(vmeas)", "v(cal)", "v(cal_done)", "v(valid)"]
-    names += [f"v(dac{bit})" for bit in range(DAC_BITS)]
+    names = ["time", "v(fp)", "v(fc)", "v(vdd)", "i(vmeas)", "v(cal)", "v(swap)", "v(cal_done)", "v(valid)"]
     for cco in ("p", "c"):
         names += [f"v(count_{cco}{bit})" for bit in range(COUNT_BITS)]
     return names
@@ -87,6 +92,44 @@ def mean_current(time, current, start, stop):
     return float(np.trapezoid(values, grid) / (stop - start))
 
 
+# CHOPPED WINDOWS
+@dataclass(frozen=True)
+class Window:
+    """One conversion window: the counted parts of its SWAP-low and SWAP-high halves."""
+    closed: float  # SWAP falls and the next window starts
+    low: tuple
+    high: tuple
+
+
+def windows(rises, falls, start, bench):
+    """Windows whose halves were counted inside the conversion phase.
+
+    A half is counted for counted_cycles and ends, as the controller sees it, the synchroniser's
+    lag before the next SWAP change.
+    """
+    clock = bench.clock_period
+    length = bench.counted_cycles * clock
+    found = []
+    for closed in falls:
+        opened = rises[rises < closed]
+        if opened.size == 0:
+            continue
+        rise = opened[-1]
+        low = (rise - SYNC_CYCLES * clock - length, rise - SYNC_CYCLES * clock)
+        high = (closed - SYNC_CYCLES * clock - length, closed - SYNC_CYCLES * clock)
+        earlier = falls[falls < rise]
+        if low[0] < start or (earlier.size and earlier[-1] + STEP_BLANK_CYCLES * clock > low[0] + 0.1 * clock):
+            continue
+        if high[0] < rise + STEP_BLANK_CYCLES * clock - 0.1 * clock:
+            raise PostError(f"the half after SWAP rose at {rise:.4g} s is shorter than its blank and count")
+        found.append(Window(float(closed), low, high))
+    return found
+
+
+def half_frequency(time, signal, part):
+    return 1 / mean_period(time, signal, 0.0, *part)
+
+
 # FIGURES
 def figures(signals, die_temperature, bench):
     for name in required_vectors():
@@ -108,7 +151,7 @@ def figures(signals, die_temperature, bench):
     done = done[done >= powered]
     if done.size == 0:
         raise PostError("cal_done never rises once the supply is up")
-    start = done[0] + SETTLE_CYCLES * clock
+    start = done[0] + CAL_BLANK_CYCLES * clock
     stop = time[-1]
     if start >= stop:
         raise PostError(f"run ends at {stop:.4g} s, before the conversion phase at {start:.4g} s")
@@ -119,22 +162,42 @@ def figures(signals, die_temperature, bench):
     if np.any(above_half("v(cal)")[phase] >= 0):
         raise PostError("cal is high during the conversion phase")
 
-    f_p = 1 / mean_period(time, above_half("v(fp)"), 0.0, start, stop)
-    f_c = 1 / mean_period(time, above_half("v(fc)"), 0.0, start, stop)
-    code = logic_word(signals, "dac", DAC_BITS, stop)
-    mu = ratio(f_p, f_c, code, bench.constants.lam, bench.dac_step)
+    swap = above_half("v(swap)")
+    rises = crossings(time, swap, 0.0, "rising")
+    falls = crossings(time, swap, 0.0, "falling")
+    rises, falls = rises[rises >= done[0]], falls[falls >= done[0]]
+    counted = windows(rises, falls, start, bench)
+    if not counted:
+        raise PostError("no whole chopped window in the conversion phase")
+
+    # f(I_P) is read on FP with SWAP low and on FC with SWAP high, f(I_C) the other way.
+    f_p, f_c = [], []
+    for window in counted:
+        f_p.append((half_frequency(time, above_half("v(fp)"), window.low),
+                    half_frequency(time, above_half("v(fc)"), window.high)))
+        f_c.append((half_frequency(time, above_half("v(fc)"), window.low),
+                    half_frequency(time, above_half("v(fp)"), window.high)))
+    sum_p, sum_c = float(np.sum(f_p)), float(np.sum(f_c))
+    mu = sum_p / (sum_p + bench.constants.lam * sum_c)
     error_c = reading_error([temperature(mu, bench.constants)], [die_temperature])
 
-    # Counts are read half a clock after valid rises, when the word is stable.
+    # Counts are read half a clock after valid rises, when the word is stable, and belong to the
+    # window that SWAP's last fall closed.
     valid = crossings(time, above_half("v(valid)"), 0.0, "rising")
-    samples = [edge + clock / 2 for edge in valid if edge >= start and edge + clock / 2 <= stop]
-    if len(samples) < 2:
-        raise PostError(f"{len(samples)} valid pulses in the conversion phase, two are needed")
-    edges_per_hertz = 2 * bench.window_cycles * clock
+    edges_per_hertz = 2 * bench.counted_cycles * clock
     differences = []
-    for at in samples:
-        differences.append(logic_word(signals, "count_p", COUNT_BITS, at) - edges_per_hertz * f_p)
-        differences.append(logic_word(signals, "count_c", COUNT_BITS, at) - edges_per_hertz * f_c)
+    for edge in valid:
+        at = edge + clock / 2
+        if edge < start or at > stop:
+            continue
+        closing = [index for index, window in enumerate(counted) if window.closed <= edge]
+        if not closing or counted[closing[-1]].closed < falls[falls <= edge][-1]:
+            continue
+        index = closing[-1]
+        differences.append(logic_word(signals, "count_p", COUNT_BITS, at) - edges_per_hertz * sum(f_p[index]))
+        differences.append(logic_word(signals, "count_c", COUNT_BITS, at) - edges_per_hertz * sum(f_c[index]))
+    if len(differences) < 4:
+        raise PostError(f"{len(differences) // 2} valid pulses after whole windows, two are needed")
     count_error = worst_error(differences)
 
     idd = mean_current(time, signals["i(vmeas)"], start, stop)

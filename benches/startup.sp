@@ -75,5 +75,20 @@ reset
 op
 let swap_exchange = (i(vmc) - i(vmp) + $split_low)/40n
 print swap_exchange
+
+* With CAL low, SWAP exchanges I_P and I_C between the CCO inputs, so the difference of the
+* two inputs changes sign again. The bench runs at -40 and 125 C, where I_P and I_C are far apart.
+alterparam mark = 0
+alterparam cal_on = 0
+alterparam swap_on = 0
+reset
+op
+let split_low = i(vmp) - i(vmc)
+set split_low = $&split_low
+alterparam swap_on = 1
+reset
+op
+let swap_exchange = (i(vmc) - i(vmp))/$split_low
+print swap_exchange
 .endc
 .end

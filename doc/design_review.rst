@@ -29,12 +29,12 @@ Plan
      - high
      - Calibrating CCO_C on a second current copy leaves the copies' mismatch in every reading.
      - Calibration runs both CCOs on two I_B copies, and SWAP exchanges them halfway through each step (shatemp_steer).
-     - cco_residual with samples, and the logic bench's SWAP check. Both are not built yet.
+     - The logic bench (`make logic`, the row logic_bench) checks in seven cases of CCO gain (0.94 to 1.07) and copy ratio (0.99 to 1.01) that SWAP rises exactly halfway through each search step and falls at its end. cco_residual with samples needs the model, not built yet.
    * - R4
      - high
      - Clearing the bit when N_C > N_P biases the search by a full step and two counts, 0.36 to 0.52% at ss, -40 C.
      - Centred compare (800 N_C > 801 N_P), both edges counted, calibration on I_B so both CCOs run near their nominal frequency.
-     - cco_residual and the logic bench, not built yet. conversion_counts checks the both-edge counts at every corner.
+     - The logic bench replays the search on its own edge counts and expects the code the controller reaches, and in 1000-cycle windows a code within one step of the frequency match. conversion_counts checks the both-edge counts at every corner. cco_residual needs the model, not built yet.
    * - R5
      - high
      - Uncascoded mirrors let the mirror ratio follow VDD, which alone uses the whole 1.0 C of supply_sensitivity.
@@ -64,7 +64,7 @@ Plan
      - medium
      - The first window after CAL falls starts before the counts and the CCO_C current have settled.
      - No window is counted within 16 cycles of a CAL change or 4 cycles of a DAC or SWAP change.
-     - conversion_counts. The logic bench's window check is not built yet.
+     - conversion_counts, and the logic bench, which fails any count that starts within 4 cycles (plus the synchroniser's 2) of a DAC or SWAP change or within 16 of a CAL change, or that sees a change while it counts.
    * - R11
      - medium
      - The error budget summed to exactly 3.0 C and left out the change of the CCO residual between power-ups.
@@ -73,7 +73,7 @@ Plan
    * - S1
      - high
      - The DAC code found at power-up cancels a threshold mismatch in the CCO mirrors at one temperature only, because the gain error from a threshold offset scales with gm/ID. A 3% mismatch found at -40 C leaves 1.2% at 125 C, 1 to 2 C.
-     - The case holds (first cut: 1 mV on the fixed 368-unit device moves its current by -1.18 % at -40 C and -0.76 % at 125 C). The conversion is chopped (C2, next issue) and the input mirrors are four times larger (C13).
+     - The case holds (first cut: 1 mV on the fixed 368-unit device moves its current by -1.18 % at -40 C and -0.76 % at 125 C). The conversion is chopped (C2) and the input mirrors are four times larger (C13).
      - benches/mc/cco_pair.sp through `make mc` (doc/records/mc_cco_pair.md): the gain ratio moves by 0.21 to 0.25 % sigma between -40 and 125 C. temp_error in the model, not built yet.
    * - S2
      - high
@@ -107,11 +107,11 @@ First transistor cut and its revision
      - high
      - The PTAT followers and their replica diodes were 10/10 um NMOS, about 0.8 mV sigma on V_A - V_C, about 3.5 C at 3 sigma after the trim.
      - Each tap has two identical NMOS (2/24 um with a 40/2 um self-cascode) that trade the replica and follower roles when SWAP toggles in conversion, so their offsets and bias copies cancel over the two halves. Static followers would need about 8000 um2 a device.
-     - benches/mc/ptat_path.sp (`make mc`): whole PTAT path 0.18, 0.19 and 0.18 mV sigma at tt, ss and ff, of which the converters 0.04 to 0.05 mV. The half-window offset that the exchange removes is 1.4 mV sigma, so the cancellation needs the chopped conversion of the next issue.
+     - benches/mc/ptat_path.sp (`make mc`): whole PTAT path 0.18, 0.19 and 0.18 mV sigma at tt, ss and ff, of which the converters 0.04 to 0.05 mV. The half-window offset that the exchange removes is 1.4 mV sigma, and the chopped conversion (C2) cancels it over each window.
    * - C2
      - high
      - A power-up code cancels the CCO gain mismatch at one temperature only, about 2 C at 3 sigma at the other end.
-     - Chopped conversion, next issue. The CCO input mirrors are four times larger (C13).
+     - Chopped conversion: with CAL low, SWAP exchanges I_P and I_C between the two CCO inputs (shatemp_steer), and the controller counts each window as a SWAP-low and a SWAP-high half and sums the counts by current. The CCO input mirrors are four times larger (C13).
      - benches/mc/cco_pair.sp (`make mc`): gain ratio before calibration 0.51 to 0.64 % sigma, a power-up code held to the other end 0.20 to 0.24 % sigma (unchopped), chopping residual 0.042 to 0.059 % sigma, at tt, ss and ff.
    * - C3
      - high
@@ -127,7 +127,7 @@ First transistor cut and its revision
      - medium
      - The budget assumed about 500 K per unit of mu, so the cco_residual limit alone was 0.5 C.
      - Budget rebuilt on the measured reading gain; the search residual aimed at 0.15 %.
-     - The model's budget terms, not built yet (next issue).
+     - The model's budget terms, not built yet.
    * - C6
      - medium
      - shatemp_core held about a hundred devices beyond the specification's drawn core.
@@ -146,7 +146,7 @@ First transistor cut and its revision
    * - C9
      - high
      - With SWAP toggling in conversion, a bench reading whole windows compares unlike quantities, and CCO_C's input settles with a time constant near 1 us.
-     - Chopped conversion and the half-window readout are the next issue. benches/cco_step.sp measures the settling that the blank must cover.
+     - The conversion bench saves SWAP and reads f(I_P) on FP with SWAP low and on FC with SWAP high (f(I_C) the other way), over exactly the cycles that the controller counts: from 4 cycles after each SWAP change to 2 cycles before the next, the synchroniser's lag. The controller's 6-cycle blank (4 plus the synchroniser's 2) sits inside each 32-cycle half of the 64-cycle short window. benches/cco_step.sp measures the settling that the blank must cover.
      - `make corners`: after a step from I_P to I_C at 125 C the period is 2.6 to 3.2 % short 4 us later and 0.11 to 0.13 % short 16 us later at 1.08 and 1.32 V, so chopping needs a blank of about 16 cycles.
    * - C10
      - high

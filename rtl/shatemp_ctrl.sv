@@ -1,4 +1,4 @@
-// CCO counting, DAC calibration search and ratio conversion for shatemp.
+// CCO counting, DAC calibration search and chopped ratio conversion for shatemp.
 module shatemp_ctrl (
   input  logic        clk,
   input  logic        rst_n,
@@ -106,17 +106,22 @@ module shatemp_ctrl (
     end
 
   // WINDOW COUNTS
+  // At most about 6600 edges a CCO in a 1000-cycle window (3.3 MHz at ff, 125 C),
+  // so 15 bits hold a window and the chopped sums.
   logic [14:0] edges_p, edges_c;
   logic [14:0] start_p, start_c;
   logic [14:0] window_p, window_c;
+  logic [14:0] chop_p, chop_c;
+  logic [15:0] first_p, first_c;  // SWAP-low half of a step or a window
 
   assign edges_p  = from_gray(rise_p_sync) + from_gray(fall_p_sync);
   assign edges_c  = from_gray(rise_c_sync) + from_gray(fall_c_sync);
   assign window_p = edges_p - start_p;
   assign window_c = edges_c - start_c;
+  assign chop_p   = first_p[14:0] + window_c;  // at the end of a SWAP-high half
+  assign chop_c   = first_c[14:0] + window_p;
 
   // SEARCH DECISION
-  logic [15:0] first_p, first_c;  // SWAP-low half of the step
   logic [15:0] step_p, step_c;
   logic        c_faster;
 
@@ -131,13 +136,20 @@ module shatemp_ctrl (
   logic [9:0]  timer;
   logic [5:0]  trial;
   logic [5:0]  kept;
-  logic [9:0]  half_length, window_length;
+  logic [9:0]  half_length, window_length, count_length;
+  logic        count_start, count_end;
   logic        launch;
 
   assign half_length   = short_window ? 10'(HALF_SHORT) : 10'(HALF_LONG);
   assign window_length = short_window ? 10'(WINDOW_SHORT) : 10'(WINDOW_LONG);
+  // A conversion half less its blank: 26 cycles short, 494 long.
+  assign count_length  = (window_length >> 1) - 10'(STEP_BLANK + SYNC_DELAY);
   assign kept          = c_faster ? dac & ~trial : dac;
-  assign launch        = state == COUNT && timer == '0 && cal_done;
+  // start_p and start_c take the synchronised counts at count_start, and a
+  // half's counts are read at count_end (the logic bench watches both).
+  assign count_start   = state == BLANK && timer == '0;
+  assign count_end     = state == COUNT && timer == '0;
+  assign launch        = count_end && cal_done && swap;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -167,27 +179,30 @@ module shatemp_ctrl (
           start_p <= edges_p;
           start_c <= edges_c;
           state   <= COUNT;
-          timer   <= (cal_done ? window_length : half_length) - 10'd1;
+          timer   <= (cal_done ? count_length : half_length) - 10'd1;
         end
 
         default: begin
-          if (cal_done) begin
-            start_p <= edges_p;
-            start_c <= edges_c;
-            timer   <= window_length - 10'd1;
-          end else if (!swap) begin
+          if (!swap) begin
+            // End of a SWAP-low half, in a search step or a window.
             first_p <= 16'(window_p);
             first_c <= 16'(window_c);
             swap    <= 1'b1;
             state   <= BLANK;
             timer   <= 10'(STEP_BLANK + SYNC_DELAY - 1);
+          end else if (cal_done) begin
+            // End of a window: launch takes the chopped sums, the next window starts.
+            swap  <= 1'b0;
+            state <= BLANK;
+            timer <= 10'(STEP_BLANK + SYNC_DELAY - 1);
           end else if (trial[0]) begin
+            // The CAL blank, then the first window's own step blank.
             dac      <= kept;
             swap     <= 1'b0;
             cal      <= 1'b0;
             cal_done <= 1'b1;
             state    <= BLANK;
-            timer    <= 10'(CAL_BLANK + SYNC_DELAY - 1);
+            timer    <= 10'(CAL_BLANK + SYNC_DELAY + STEP_BLANK + SYNC_DELAY - 1);
           end else begin
             dac   <= kept | (trial >> 1);
             trial <= trial >> 1;
@@ -230,12 +245,12 @@ module shatemp_ctrl (
     end else begin
       valid <= 1'b0;
       if (launch) begin
-        remainder <= {4'd0, window_p, 5'd0};
-        divisor   <= {3'd0, window_p, 6'd0} + 24'(lambda) * 24'(window_c);
+        remainder <= {4'd0, chop_p, 5'd0};
+        divisor   <= {3'd0, chop_p, 6'd0} + 24'(lambda) * 24'(chop_c);
         quotient  <= '0;
         div_steps <= 5'(QUOTIENT_BITS);
-        held_p    <= window_p;
-        held_c    <= window_c;
+        held_p    <= chop_p;
+        held_c    <= chop_c;
       end else if (div_steps != '0) begin
         remainder <= fits ? 24'(shifted - {1'b0, divisor}) : shifted[23:0];
         quotient  <= quotient_next[15:0];

@@ -19,21 +19,28 @@ specification.loader.exec_module(post)
 
 VDD = 1.1
 EDGE = 1e-9
-STOP = 64e-6
+STOP = 130e-6
 CAL_DONE = 10e-6
-START = CAL_DONE + EDGE / 2 + 20e-6
-F_P = 2.0e6
-F_C = 1.632e6  # 1.6 MHz untrimmed at code 40
-CODE = 40
-TRUE_READING = 52.0  # mu = 2 / (2 + 1.25 * 1.6) = 0.5, T = 150 - 100 + 8 * 0.25
-BENCH = post.Bench(Constants(a=300.0, b=-100.0, c2=8.0, lam=1.25), clock_period=1e-6, window_cycles=8)
+START = CAL_DONE + EDGE / 2 + 16e-6
+BENCH = post.Bench(Constants(a=300.0, b=-100.0, c2=8.0, lam=1.25), clock_period=1e-6, window_cycles=32)
 
-# Valid pulses with the counts that follow them. The first is before the
-# conversion phase and the last is too close to the end to be sampled.
-VALID_TIMES = [22.2e-6, 38.2e-6, 46.2e-6, 54.2e-6, 62.2e-6, 63.8e-6]
-COUNTS_P = [0, 32, 31, 33, 32, 0]
-COUNTS_C = [0, 26, 27, 26, 24, 0]
-COUNT_ERROR = 16 * 1.632 - 24
+# Chopped windows of 32 cycles after an 18-cycle blank: SWAP rises halfway and falls at the end.
+# Each half is counted for its last 10 cycles but 2, after a blank of 4 that runs at a wrong
+# frequency here, so a blank read by mistake shows.
+RISES = [44e-6, 76e-6, 108e-6]
+FALLS = [60e-6, 92e-6, 124e-6]
+F_IP = 2.0e6  # on CCO_P; CCO_C is 4 % slower
+F_IC = 1.6e6
+GAIN_C = 0.96
+BLANK_FREQUENCY = 3.0e6
+TRUE_READING = 52.0  # ratio (2 + 1.92) / (1.536 + 1.6) = 1.25, mu = 0.5, T = 150 - 100 + 8 * 0.25
+
+# Valid pulses with the counts that follow them. The first is before the conversion phase and
+# the last is too close to the end to be sampled. Expected counts are 20 us times 3.92 and 3.136 MHz.
+VALID_TIMES = [22.2e-6, 78.2e-6, 110.2e-6, 129.8e-6]
+COUNTS_P = [0, 78, 79, 0]
+COUNTS_C = [0, 63, 62, 0]
+COUNT_ERROR = 0.72
 
 
 # SYNTHETIC RAW FILE
@@ -75,19 +82,27 @@ def bit_steps(times, words, bit):
     return steps([(time, VDD * ((word >> bit) & 1)) for time, word in zip(times, words)])
 
 
-def conversion_run(valid_times=VALID_TIMES, current_sign=1.0, ramp_glitch=False):
+def chopped(low, high):
+    """Square-wave segments of a CCO at frequency low with SWAP low and high with SWAP high."""
+    segments = [(0.1e-6, 28e-6, 2.1e6), (28e-6, RISES[0], low)]
+    changes = sorted([(time, high) for time in RISES] + [(time, low) for time in FALLS])
+    for (time, frequency), (following, _) in zip(changes, changes[1:] + [(STOP, None)]):
+        segments += [(time, time + 3e-6, BLANK_FREQUENCY), (time + 3e-6, following, frequency)]
+    return square(segments)
+
+
+def conversion_run(valid_times=VALID_TIMES, current_sign=1.0, ramp_glitch=False, swap=True):
     corners = {
-        "v(fp)": square([(0.1e-6, STOP, F_P)]),
-        "v(fc)": square([(0.1e-6, 20e-6, 1.5e6), (20.2e-6, STOP, F_C)]),
+        "v(fp)": chopped(F_IP, F_IC),
+        "v(fc)": chopped(GAIN_C * F_IC, GAIN_C * F_IP),
         "v(vdd)": [(0.0, 0.0), (1e-6, VDD), (STOP, VDD)],
         "i(vmeas)": steps([(25e-6, 10e-6), (40e-6, 14e-6)], initial=30e-6),
         "v(cal)": steps([(2e-6, VDD), (CAL_DONE, 0.0)]),
+        "v(swap)": steps(sorted([(time, VDD) for time in RISES] + [(time, 0.0) for time in FALLS]) if swap else []),
         "v(cal_done)": steps(([(0.2e-6, VDD / 2), (0.4e-6, 0.0)] if ramp_glitch else []) + [(CAL_DONE, VDD)]),
         "v(valid)": steps([change for time in valid_times
                            for change in ((time, VDD), (time + 1e-6, 0.0))]),
     }
-    for bit in range(6):
-        corners[f"v(dac{bit})"] = steps([(3e-6, VDD * ((CODE >> bit) & 1))])
     for bit in range(15):
         delayed = [time + 2e-9 for time in VALID_TIMES]
         corners[f"v(count_p{bit})"] = bit_steps(delayed, COUNTS_P, bit)
@@ -162,7 +177,7 @@ def test_script_fails_without_raw_file(tmp_path):
     assert "conversion.raw" in result.stderr
 
 
-@pytest.mark.parametrize("valid_times", [[], [22.2e-6], [22.2e-6, 38.2e-6]])
+@pytest.mark.parametrize("valid_times", [[], [22.2e-6], [22.2e-6, 78.2e-6]])
 def test_too_few_valid_pulses_fail(tmp_path, capsys, valid_times):
     write_raw(tmp_path / "conversion.raw", conversion_run(valid_times=valid_times))
     assert "valid pulses" in failure(tmp_path, capsys)
@@ -189,9 +204,24 @@ def test_cal_high_in_conversion_fails(tmp_path, capsys):
 
 def test_undecided_bit_fails(tmp_path, capsys):
     vectors = conversion_run()
-    vectors["v(dac3)"] = np.full_like(vectors["time"], VDD / 2)
+    vectors["v(count_p3)"] = np.full_like(vectors["time"], VDD / 2)
     write_raw(tmp_path / "conversion.raw", vectors)
     assert "neither low nor high" in failure(tmp_path, capsys)
+
+
+def test_run_without_swap_fails(tmp_path, capsys):
+    write_raw(tmp_path / "conversion.raw", conversion_run(swap=False))
+    assert "no whole chopped window" in failure(tmp_path, capsys)
+
+
+def test_halves_read_by_current(run_folder):
+    # Read without the exchange, FP alone would give 2.0 and 1.6 MHz and a ratio of 1.125.
+    signals = post.read_raw(run_folder / "conversion.raw", post.required_vectors())
+    found = post.windows(np.array(RISES), np.array(FALLS), START, BENCH)
+    assert [window.closed for window in found] == FALLS
+    assert found[0].low == pytest.approx((32e-6, 42e-6)) and found[0].high == pytest.approx((48e-6, 58e-6))
+    above = signals["v(fc)"] - VDD / 2
+    assert post.half_frequency(signals["time"], above, found[1].high) == pytest.approx(GAIN_C * F_IP)
 
 
 def test_supply_lost_in_conversion_fails(tmp_path, capsys):
@@ -222,21 +252,21 @@ def test_placeholder_constants_fail(monkeypatch):
 
 
 def test_generated_constants_load(monkeypatch):
-    values = {"A": 310.0, "B": -95.0, "C2": 6.0, "LAMBDA": 1.125, "CLOCK_PERIOD": 1e-6, "WINDOW_CYCLES": 64,
-              "DAC_FREQUENCY_STEP": 0.0021}
+    values = {"A": 310.0, "B": -95.0, "C2": 6.0, "LAMBDA": 1.125, "CLOCK_PERIOD": 1e-6, "WINDOW_CYCLES": 64}
     for name, value in values.items():
         monkeypatch.setattr(generated, name, value)
     bench = post.load_bench()
-    assert bench == post.Bench(Constants(a=310.0, b=-95.0, c2=6.0, lam=1.125), 1e-6, 64, 0.0021)
+    assert bench == post.Bench(Constants(a=310.0, b=-95.0, c2=6.0, lam=1.125), 1e-6, 64)
+    assert bench.counted_cycles == 26
 
 
 def test_glitch_during_supply_ramp_is_ignored(tmp_path):
-    # The bridged outputs pass their unknown level while the supply ramps. With a
-    # 0.1 us clock a phase counted from the glitch would start while CAL is high.
-    bench = post.Bench(BENCH.constants, clock_period=0.1e-6, window_cycles=80)
+    # The bridged outputs pass their unknown level while the supply ramps. A phase counted from
+    # the glitch would start 10 us early, where the supply current is still 30 uA.
     clean = tmp_path / "clean.raw"
     glitch = tmp_path / "glitch.raw"
     write_raw(clean, conversion_run())
     write_raw(glitch, conversion_run(ramp_glitch=True))
-    expected = post.figures(post.read_raw(clean, post.required_vectors()), TRUE_READING, bench)
-    assert post.figures(post.read_raw(glitch, post.required_vectors()), TRUE_READING, bench) == pytest.approx(expected)
+    expected = post.figures(post.read_raw(clean, post.required_vectors()), TRUE_READING, BENCH)
+    assert expected["idd_ua"] == pytest.approx(expected_idd_ua(), rel=1e-9)
+    assert post.figures(post.read_raw(glitch, post.required_vectors()), TRUE_READING, BENCH) == pytest.approx(expected)

@@ -44,7 +44,12 @@ foreach phase 0 1
   let icopy[$phase] = @n.xfront.xptat.xmoac.nsg13_lv_pmos[ide]
   let iadd[$phase] = @n.xfront.xptat.xmaddc.nsg13_lv_pmos[ide]
   let ifollower[$phase] = -@n.xfront.xptat.xsua1x.nsg13_lv_nmos[ise] - @n.xfront.xptat.xsua2x.nsg13_lv_nmos[ise]
-  let icco[$phase] = i(vmp)
+* With SWAP high the steering sends I_P to CCO_C's input.
+  if $phase = 0
+    let icco[$phase] = i(vmp)
+  else
+    let icco[$phase] = i(vmc)
+  end
 
 * DTMOST currents, and the slope of V_SG against ln I_D of D1
   let d1 = @n.xfront.xcore.xdtmost.xd1.xm1.nsg13_lv_pmos[ids]

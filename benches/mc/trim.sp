@@ -63,6 +63,12 @@ foreach celsius 25 -40 125
       let vt = v(xfront.t)
       let ptat = v(xfront.xa) - v(xfront.xc)
     end
+* With SWAP high the steering exchanges I_P and I_C between the CCO inputs.
+    if $code = 1128
+      let exchanged = ic
+      let ic = ip
+      let ip = exchanged
+    end
     let rc = xt / abs(@n.xfront.xcore.xres.xrc1.nr1[ibody])
     set ic{$&k} = $&ic
     set ip{$&k} = $&ip
