@@ -12,7 +12,7 @@ CORE_GDS := $(BUILD)/layout/shatemp_core.gds
 CORE_SOURCES := scripts/draw_core.py scripts/core_pcells.py cells/shatemp_core.spice cells/shatemp_cvm.spice \
 	cells/shatemp_dtmost.spice cells/shatemp_res.spice
 
-.PHONY: all rtl gds core test pytest signoff typ corners crossings mc dtmost constants gmid clean
+.PHONY: all rtl logic gds core test pytest signoff typ corners crossings mc dtmost constants gmid clean
 
 all: rtl gds
 
@@ -22,6 +22,11 @@ rtl: $(BUILD)/rtl/shatemp_ctrl.vvp
 $(BUILD)/rtl/shatemp_ctrl.vvp: $(RTL_SOURCES)
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ -s shatemp_ctrl_cosim $(RTL_SOURCES)
+
+# CONTROLLER LOGIC BENCHES
+# The self-checking bench on tests/cases/logic_ccos.csv and the reset test; prints failures and unknown_outputs.
+logic:
+	$(PYTHON) benches/logic/run.py
 
 # DRAWN CORE
 gds: $(CORE_GDS)
@@ -50,6 +55,11 @@ signoff: rtl gds
 # WHOLE SENSOR AT 27 C
 typ: rtl gds
 	$(SIGNOFF) sim signoff/shatemp.toml conversion --corner tt
+
+# CONTROLLER THROUGH THE OPENROAD FLOW
+.PHONY: flow
+flow:
+	bash flow/run.sh
 
 # RECORDS OUTSIDE CI
 corners: rtl gds
