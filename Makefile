@@ -61,6 +61,20 @@ typ: rtl gds
 flow:
 	bash flow/run.sh
 
+# DATASHEET
+# RUN names the signoff run whose spec/values.csv the datasheet quotes.
+RUN ?= the last signoff run in build/signoff
+.PHONY: datasheet
+datasheet: gds
+	$(PYTHON) scripts/datasheet.py --run "$(RUN)"
+
+# BEHAVIOURAL MODEL AT ONE CORNER
+# Nominal models without mismatch. The figures, curves and plots go to build/model/CORNER.
+CORNER ?= tt
+.PHONY: model
+model:
+	$(PYTHON) -m shatemp.model --corner $(CORNER) --out $(BUILD)/model/$(CORNER)
+
 # RECORDS OUTSIDE CI
 corners: rtl gds
 	$(PYTHON) scripts/corners.py --jobs $(JOBS) --record doc/records/corners.md loop trim ccostep

@@ -72,3 +72,19 @@ A trim point whose operating point has not settled is solved again along a suppl
 Trim reference seeded in its cell
 ---------------------------------
 Four benches carried the same .nodeset line for the trim reference, so the seed was moved into shatemp_trim itself, at the values for 1.2 V. The loop and trim benches gave the same figures at tt and at the six crossings, but the conversion, whose operating point is taken at 0 V supply before its ramp, then warned of a singular matrix at the reference's resistor nodes and ran much longer: 56, 47 and 70 minutes at tt, ff and ss in the CI run of commit ffa0522 against 27, 42 and 57 in that of ce46389, and at tt, side by side on one machine, 30.8 minutes with the seed in the benches and 48.5 with it in the cell (`signoff sim signoff/shatemp.toml conversion --corner tt` on clones of commits c6418a5 and ffa0522). In `make corners`, made with the seed in the cell, the conversion at tt, -40 C did not finish within its 90 minutes. The seed is back in the benches (commit 58da2d2), where the conversion's took 30.8 minutes.
+
+Constants fit without its supply parameter
+------------------------------------------
+Once the trim reference's seed in benches/sensor_open.inc used {vdd}, the deck that scripts/fit_constants.py writes no longer parsed, because it set its supply as a number and had no vdd parameter. `make constants` stopped at its first temperature, and nothing ran it between that change and the chopped conversion. The deck now sets the parameter. The constants were then fitted chopped (SWAP low and high at each temperature, f(I_P) from FP low and FC high): A 842.65, B -379.27, C2 -1.07, with a worst fit residual of 0.103 C. The chopped conversion run at tt (below) read 0.210 C with the old constants and 0.090 C with these.
+
+Conversion slower with the halves exchanged
+-------------------------------------------
+With SWAP toggling every 32 cycles in conversion, the converters trade their follower roles and CCO_C's input steps between I_P and I_C at each exchange, and the simulator follows every one of those transients. The conversion bench at tt took 52 CPU minutes (57 minutes of wall time beside other runs) against 31 without the exchange, and ff took under 40. error_c was 0.090 C, count_error 1.01 counts and idd_ua 15.0 at tt, and count_error 0.62 at ff (`signoff sim signoff/shatemp.toml conversion` on a copy of commit 0103cf5's tree). A tstep of 50 ns in place of 5 ns did not shorten a 40 us run. The bench's time-out is raised to 150 minutes, and conversion_time in signoff/pending keeps the 10-minute target.
+
+DAC low weights heavy
+---------------------
+The model simulates each DAC weight alone. The two low weights, built from 160 um segments to save simulation time, are about 25 % heavy against the weights built from 40 um fingers (1 : 2.02 : 3.19 : 6.38 : 12.8 : 25.6 at tt, -40 C), which gives 0.6 to 1.3 LSB of DNL over corners and samples against the 0.5 LSB aim. The residual after the search still holds (0.23 % worst against 0.3 %), so the weights are not changed in this cut.
+
+Accuracy at the slow and fast corners
+-------------------------------------
+The model's first run with ten samples reads 0.15 to 0.83 C after the one-point trim at tt, but +6.3 to +8.0 C at ss and -9.1 to -10.4 C at ff. The CCOs leave under 0.01 C after chopping, so nearly all of it comes from the front end. The DTMOST array alone accounts for +3.8 and -5.5 C (review cases S5 and S6). The model's budget terms put 1.6 to 2.9 C in the curvature of the front end's reading and 0.3 to 0.9 C in the trim's drift. Where the remaining 2 to 4 C comes from has not been split out yet, and no fix has been tried. temp_error stands in signoff/pending with these figures.

@@ -19,22 +19,22 @@ Plan
      - high
      - The kit shifts V_SG by about +31 mV (ss) and -33 mV (ff). An offset trim of the reading leaves (T - 25 C) times the shift over V_x, 4 to 6 C at 125 C.
      - TRIM[7:0] sources binary-weighted units of a trim current into R_C's top node (codes above 128) or into the CTAT output (codes below), an offset on V_SG of 0.40 mV a code over about ±51 mV. Code 128 injects nothing (C3).
-     - The loop bench prints V_A and V_C at every corner. V_A moves +33.5 mV (ss) and -34.5 mV (ff) at -40 C, and +31.2 mV and -31.1 mV at 125 C in the first cut. The trim bench prints the injected voltage at the codes that ss and ff need. temp_error at ss and ff needs the model, which is not built yet. scripts/dtmost_reading.py shows what the one-point trim leaves at ss and ff (S5, S6).
+     - The loop bench prints V_A and V_C at every corner. V_A moves +33.5 mV (ss) and -34.5 mV (ff) at -40 C, and +31.2 mV and -31.1 mV at 125 C in the first cut. The trim bench prints the injected voltage at the codes that ss and ff need. temp_error in the model (`signoff sim signoff/shatemp.toml model`, ten samples at tt, ss and ff, on the tree of commit caee2c6 with the model added) is met at tt (mean plus 3 sigma 1.08 C) and missed at ss (8.6 C) and ff (10.9 C), which stands in signoff/pending. The trim injects +36.5 to +37.8 mV at ss and -37.2 to -38.7 mV at ff against a V_SG shift of +33.7 and -34.5 mV. scripts/dtmost_reading.py shows what the one-point trim leaves at ss and ff (S5, S6).
    * - R2
      - high
      - The PTAT path's offsets add to about 1 mV sigma on dV_SG, about 3 C at 3 sigma and 125 C after trim.
      - Each DTMOST unit is its own instance. The PTAT followers exchange their replica and follower roles with SWAP, and their offsets cancel over a chopped conversion (C1).
-     - benches/mc/ptat_path.sp through `make mc` (doc/records/mc_ptat_path.md): 0.18 to 0.19 mV sigma at tt, ss and ff. temp_error with ten samples needs the model.
+     - benches/mc/ptat_path.sp through `make mc` (doc/records/mc_ptat_path.md): 0.18 to 0.19 mV sigma at tt, ss and ff. temp_error with ten samples in the model (R1).
    * - R3
      - high
      - Calibrating CCO_C on a second current copy leaves the copies' mismatch in every reading.
      - Calibration runs both CCOs on two I_B copies, and SWAP exchanges them halfway through each step (shatemp_steer).
-     - The logic bench (`make logic`, the row logic_bench) checks in seven cases of CCO gain (0.94 to 1.07) and copy ratio (0.99 to 1.01) that SWAP rises exactly halfway through each search step and falls at its end. cco_residual with samples needs the model, not built yet.
+     - The logic bench (`make logic`, the row logic_bench) checks in seven cases of CCO gain (0.94 to 1.07) and copy ratio (0.99 to 1.01) that SWAP rises exactly halfway through each search step and falls at its end. cco_residual in the model (`signoff sim signoff/shatemp.toml model`, ten samples at tt, ss and ff, on the tree of commit caee2c6 with the model added): 0.018 to 0.228 %, met.
    * - R4
      - high
      - Clearing the bit when N_C > N_P biases the search by a full step and two counts, 0.36 to 0.52% at ss, -40 C.
      - Centred compare (800 N_C > 801 N_P), both edges counted, calibration on I_B so both CCOs run near their nominal frequency.
-     - The logic bench replays the search on its own edge counts and expects the code the controller reaches, and in 1000-cycle windows a code within one step of the frequency match. conversion_counts checks the both-edge counts at every corner. cco_residual needs the model, not built yet.
+     - The logic bench replays the search on its own edge counts and expects the code the controller reaches, and in 1000-cycle windows a code within one step of the frequency match. conversion_counts checks the both-edge counts at every corner. cco_residual in the model searches with the controller's compare and both-edge quantization (R3).
    * - R5
      - high
      - Uncascoded mirrors let the mirror ratio follow VDD, which alone uses the whole 1.0 C of supply_sensitivity.
@@ -59,7 +59,7 @@ Plan
      - medium
      - Large DAC units slow the CCO_C input, and small ones leave a gap at the code-32 carry.
      - Units sized for a 3 sigma DNL of 0.5 LSB, CCO_C input settling within 16 cycles, and a 16-cycle blank after CAL in the controller.
-     - conversion_counts. model_agreement and the model's DNL figure are not built yet.
+     - conversion_counts. The model prints the DAC's DNL from each weight simulated alone: 0.6 to 1.3 LSB, above the 0.5 LSB aim, because the two low weights, built from 160 um segments, are about 25 % heavy against the 40 um ones. cco_residual still holds (0.23 % worst). The planted fault dac_lsb_short_segments (weight 1 drawn with weight 4's segments) takes cco_residual to 0.44 % at tt. model_agreement is not built yet.
    * - R10
      - medium
      - The first window after CAL falls starts before the counts and the CCO_C current have settled.
@@ -69,12 +69,12 @@ Plan
      - medium
      - The error budget summed to exactly 3.0 C and left out the change of the CCO residual between power-ups.
      - Budget rebuilt to 2.5 C with that term.
-     - The model's budget terms, not built yet.
+     - The model prints each term in C (budget_*): at ss and ff the front end with an ideal CCO pair gives nearly the whole error, with 1.6 to 2.9 C of curvature, 0.3 to 0.9 C of trim drift, under 0.01 C left by the CCOs after chopping, 0.04 to 0.08 C of quantization and about 0.04 C of noise.
    * - S1
      - high
      - The DAC code found at power-up cancels a threshold mismatch in the CCO mirrors at one temperature only, because the gain error from a threshold offset scales with gm/ID. A 3% mismatch found at -40 C leaves 1.2% at 125 C, 1 to 2 C.
      - The case holds (first cut: 1 mV on the fixed 368-unit device moves its current by -1.18 % at -40 C and -0.76 % at 125 C). The conversion is chopped (C2) and the input mirrors are four times larger (C13).
-     - benches/mc/cco_pair.sp through `make mc` (doc/records/mc_cco_pair.md): the gain ratio moves by 0.21 to 0.25 % sigma between -40 and 125 C. temp_error in the model, not built yet.
+     - benches/mc/cco_pair.sp through `make mc` (doc/records/mc_cco_pair.md): the gain ratio moves by 0.21 to 0.25 % sigma between -40 and 125 C. The model searches at -40 C and at 125 C and holds each code over the whole sweep. With chopping the two codes give the same reading within 0.016 C in every sample.
    * - S2
      - high
      - PMOS-input followers need V_SG of at least 0.19 V at ff, 125 C and at most about 0.5 V at ss, -40 C. The CTAT converter's low end, a follower with its input at 0 V, cannot meet both.
@@ -127,7 +127,7 @@ First transistor cut and its revision
      - medium
      - The budget assumed about 500 K per unit of mu, so the cco_residual limit alone was 0.5 C.
      - Budget rebuilt on the measured reading gain; the search residual aimed at 0.15 %.
-     - The model's budget terms, not built yet.
+     - The model's budget terms (R11).
    * - C6
      - medium
      - shatemp_core held about a hundred devices beyond the specification's drawn core.

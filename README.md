@@ -21,7 +21,7 @@ shatemp is an on-die temperature sensor IP for a processor on IHP SG13G2. It rea
                            CAL, SWAP, DAC[5:0], RATIO, COUNT_P, COUNT_C, VALID
 ```
 
-In calibration the two CCOs run on two copies of I_B, which SWAP exchanges halfway through each step. In conversion SWAP exchanges the replica and follower roles in both converters, so their offsets cancel over a chopped conversion (the controller's chopping is not built yet).
+In calibration the two CCOs run on two copies of I_B, which SWAP exchanges halfway through each step. In conversion each window is counted in two halves: with SWAP low CCO_P carries I_P and CCO_C carries I_C, and with SWAP high the steering exchanges them and the converters exchange their replica and follower devices. The controller sums the counts by current, so the CCOs' gain mismatch and the followers' offsets cancel at every temperature, and the DAC code found at power-up no longer enters the reading.
 
 ## Results
 
@@ -62,12 +62,12 @@ In that commit the trim reference was seeded in its cell, which slowed the conve
 | shatemp_vi_ptat | cells/shatemp_vi_ptat.spice | V_A - V_C on R_P through NMOS followers that exchange roles with SWAP |
 | shatemp_vi_ctat | cells/shatemp_vi_ctat.spice | V_T on R_C, same follower exchange |
 | shatemp_trim | cells/shatemp_trim.spice | bipolar TRIM[7:0] offset on V_SG from its own DTMOST reference on rppd |
-| shatemp_steer | cells/shatemp_steer.spice | CAL and SWAP steering of the CCO currents, SWAPV to the converters |
+| shatemp_steer | cells/shatemp_steer.spice | CAL and SWAP steering: I_B copies or I_P and I_C to the CCOs, exchanged by SWAP, and SWAPV to the converters |
 | shatemp_cco | cells/shatemp_cco.spice | current-starved five-stage ring with restorer |
 | shatemp_dac | cells/shatemp_dac.spice | 6-bit binary-weighted trim of CCO_C's mirror |
 | shatemp_logic | cells/shatemp_logic.spice | inverter, NAND and NOR used by the steering and the trim decoder |
 | shatemp | cells/shatemp.spice | hierarchy only: shatemp_front (core, converters, trim, steering), shatemp_osc (CCOs and DAC), shatemp |
-| shatemp_ctrl | rtl/shatemp_ctrl.sv | controller, run in ngspice through d_cosim |
+| shatemp_ctrl | rtl/shatemp_ctrl.sv | controller: search, chopped conversion and divider, run in ngspice through d_cosim |
 
 The core is drawn by scripts/draw_core.py, which places the kit's own PCells with gdstk: the DTMOST units in common centroid with dummies, the mirror pairs interdigitated, R_SIL, R_P and R_C interleaved with dummy ends, and every port labelled on metal. signoff/shatemp_core.toml checks it with the kit's DRC and LVS and simulates the extracted netlist (capacitance only) in benches/core_loop.sp. signoff/shatemp.toml uses the extracted core in every bench, and the other blocks as schematics.
 
@@ -77,17 +77,20 @@ The core is drawn by scripts/draw_core.py, which places the kit's own PCells wit
 
 | Bench | Deck | Figures |
 |---|---|---|
+| model | shatemp/model.py | block decks of the front end, the CCO pair, the DAC and the front end's .noise at the corner and mismatch sample that signoff gives, then the search at -40 and 125 C, the chopped 1 ms conversion and the trim at 25 C: error_trimmed_c, error_untrimmed_c, cco_residual_pct, cco_mismatch_pct, resolution_c, thermal_noise_c (an estimate from .noise) and the budget terms budget_*_c |
 | conversion | benches/conversion.sp, benches/conversion_post.py | whole sensor with the controller in d_cosim, short window: error_c, count_error, idd_ua |
 | supply | benches/supply.sp, benches/supply_post.py | sensor without controller at 25 C, 1.08 then 1.32 V: reading_change_c, core_change_c, cco_change_c |
-| startup | benches/startup.sp | 10 us supply ramp: settle_error_pct, end_error_pct; calibration steering: steer_error_pct, swap_exchange |
+| startup | benches/startup.sp | 10 us supply ramp: settle_error_pct, end_error_pct; calibration steering: steer_error_pct; SWAP's exchange in calibration and in conversion: swap_exchange |
 | loop | benches/loop.sp | loop broken between GD and GM: gain_peak, V_A, V_C, I_B |
 | ccostep | benches/cco_step.sp | CCO_C period after a step from I_P to I_C, 4 and 16 us later |
 | trim | benches/trim.sp | injected trim voltage at the ±33 mV codes at -40, 25 and 125 C, its drift, step and span |
 | core_loop | benches/core_loop.sp | loop gain of the drawn core alone (signoff/shatemp_core.toml) |
 | mismatch | benches/mc/*.sp through scripts/mc.py | PTAT path, ratio gain, CCO pair and trim with the kit's mismatch models |
+| logic | benches/logic/run.py, tb_logic.sv, tb_reset.sv | controller under Icarus on synthetic CCOs (tests/cases/logic_ccos.csv): failures; reset test: unknown_outputs |
+| flow | flow/run.sh | controller through the kit's stock OpenROAD flow, timed alone at the slow and fast corners with a 5 % derate: slack_ns, violations |
 | cco (by hand) | benches/cco.sp | one CCO with its DAC: freq_hz, idd_ua |
 
-benches/sensor_open.inc is the sensor without its controller, used by the startup and supply benches and by scripts/fit_constants.py. The conversion bench reads the run's mean CCO periods, divides out the measured DAC frequency step of the code reached and converts with the constants in shatemp/constants.py, which are fitted at tt, 1.2 V. In the CI run of commit ce46389 it took about 27 minutes at tt, 42 at ff and 57 at ss on the extracted core, against a target of 10 (signoff/pending, conversion_time), and its time-out is 90 minutes.
+benches/sensor_open.inc is the sensor without its controller, used by the startup and supply benches and by scripts/fit_constants.py. The conversion bench saves SWAP and reads f(I_P) on FP with SWAP low and on FC with SWAP high (f(I_C) the other way), over exactly the cycles that the controller counts, and converts the chopped ratio with the constants in shatemp/constants.py, which are fitted chopped at tt, 1.2 V. In the CI run of commit ce46389 it took about 27 minutes at tt, 42 at ff and 57 at ss on the extracted core, against a target of 10 (signoff/pending, conversion_time), and its time-out is 90 minutes.
 
 ## Records
 
@@ -112,17 +115,21 @@ The sweeps that are too long for CI are committed as records, each naming the co
 | `make core` | draws the core, writes its PNG and runs `signoff run signoff/shatemp_core.toml` |
 | `make corners`, `make crossings`, `make mc`, `make dtmost` | the records above (JOBS sets the cores, SEED and SAMPLES the mismatch draw) |
 | `make constants` | refits the conversion constants at tt (shatemp/constants.py, benches/conversion_lambda.inc) |
+| `make model CORNER=ss` | runs the behavioural model at one corner with nominal models (add `--seed N` through `python3 -m shatemp.model` for a mismatch sample) and writes its figures, sweeps and plots to build/model/CORNER |
+| `make datasheet RUN="..."` | builds doc/datasheet.md and its plots from the last `signoff run` (build/signoff/*/spec/values.csv, named by RUN) and from model runs at tt, ss and ff |
+| `make logic` | runs the controller's self-checking bench and reset test under Icarus |
+| `make flow` | runs the controller through the kit's OpenROAD flow in build/flow and prints slack_ns and violations |
 | `make gmid` | rebuilds the gm/ID tables in doc/gmid/ |
 
-`make model`, `make logic` and `make datasheet` are not built yet. They stand in signoff/pending.
 
 ## Tools
 
-The project needs ngspice 45 with d_cosim and Icarus Verilog's ivlng.vpi, Icarus Verilog, Python 3.11 with numpy, scipy, matplotlib, gdstk and pytest, KLayout in batch mode for the kit's PCells, the ihp-sg13g2 PDK under PDK_ROOT, and the sign-off command `signoff`. `signoff run signoff/shatemp.toml` judges every row of the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason.
+The project needs ngspice 45 with d_cosim and Icarus Verilog's ivlng.vpi, Icarus Verilog, OpenROAD and Yosys with OpenROAD-flow-scripts and its ihp-sg13g2 platform under FLOW_HOME, Python 3.11 with numpy, scipy, matplotlib, gdstk and pytest, KLayout in batch mode for the kit's PCells, the ihp-sg13g2 PDK under PDK_ROOT, and the sign-off command `signoff`. `signoff run signoff/shatemp.toml` judges every row of the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason.
 
 ## Documents
 
 - doc/design_review.rst: the review findings and the run that covers each.
+- doc/datasheet.md: the datasheet, built by `make datasheet`.
 - doc/design_failures.rst: failures seen in simulation, with cause and fix.
 - doc/records/: the long sweeps named above.
 - doc/gmid/: gm/ID tables of sg13_lv_nmos and sg13_lv_pmos, generated by scripts/gmid.py.
