@@ -12,7 +12,7 @@ CORE_GDS := $(BUILD)/layout/shatemp_core.gds
 CORE_SOURCES := scripts/draw_core.py scripts/core_pcells.py cells/shatemp_core.spice cells/shatemp_cvm.spice \
 	cells/shatemp_dtmost.spice cells/shatemp_res.spice
 
-.PHONY: all rtl logic gds core test pytest signoff typ corners crossings mc dtmost constants gmid clean
+.PHONY: all rtl logic logic-cases gds core test pytest signoff typ corners crossings mc dtmost constants gmid clean
 
 all: rtl gds
 
@@ -103,6 +103,10 @@ constants:
 
 gmid:
 	$(PYTHON) scripts/gmid.py
+
+# The logic bench's CCO cases from the model runs that `make datasheet` leaves in build/datasheet
+logic-cases:
+	$(PYTHON) scripts/logic_cases.py
 
 clean:
 	rm -rf $(BUILD) spec

@@ -79,7 +79,7 @@ Once the trim reference's seed in benches/sensor_open.inc used {vdd}, the deck t
 
 Conversion slower with the halves exchanged
 -------------------------------------------
-With SWAP toggling every 32 cycles in conversion, the converters trade their follower roles and CCO_C's input steps between I_P and I_C at each exchange, and the simulator follows every one of those transients. The conversion bench at tt took 52 CPU minutes (57 minutes of wall time beside other runs) against 31 without the exchange, and ff took under 40. error_c was 0.090 C, count_error 1.01 counts and idd_ua 15.0 at tt, and count_error 0.62 at ff (`signoff sim signoff/shatemp.toml conversion` on a copy of commit 0103cf5's tree). A tstep of 50 ns in place of 5 ns did not shorten a 40 us run. The bench's time-out is raised to 150 minutes, and conversion_time in signoff/pending keeps the 10-minute target.
+With SWAP toggling every 32 cycles in conversion, the converters trade their follower roles and CCO_C's input steps between I_P and I_C at each exchange, and the simulator follows every one of those transients. The conversion bench at tt took 52 CPU minutes (57 minutes of wall time beside other runs) against 31 without the exchange, ff 35 minutes and ss 56 minutes of wall time. error_c was 0.090 C, count_error 1.01 counts and idd_ua 15.0 at tt, count_error 0.62 at ff and 0.30 at ss (`signoff sim signoff/shatemp.toml conversion` on a copy of the tree of commit 0103cf5, the tt post run again with the new constants). A tstep of 50 ns in place of 5 ns did not shorten a 40 us run. The bench's time-out is raised to 150 minutes, and conversion_time in signoff/pending keeps the 10-minute target.
 
 DAC low weights heavy
 ---------------------

@@ -92,6 +92,12 @@ The core is drawn by scripts/draw_core.py, which places the kit's own PCells wit
 
 benches/sensor_open.inc is the sensor without its controller, used by the startup and supply benches and by scripts/fit_constants.py. The conversion bench saves SWAP and reads f(I_P) on FP with SWAP low and on FC with SWAP high (f(I_C) the other way), over exactly the cycles that the controller counts, and converts the chopped ratio with the constants in shatemp/constants.py, which are fitted chopped at tt, 1.2 V. In the CI run of commit ce46389 it took about 27 minutes at tt, 42 at ff and 57 at ss on the extracted core, against a target of 10 (signoff/pending, conversion_time), and its time-out is 90 minutes.
 
+## Model
+
+shatemp/model.py takes every parameter from block decks that it writes and runs at the corner and mismatch sample that signoff gives (through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, so the core is the extracted one): the front end swept from -40 to 125 C at CAL low and high, SWAP low and high and the TRIM codes it tries, with the CCO input diodes as load; the CCO pair on bench currents at -40, 25 and 125 C; each DAC weight alone; and a .noise run of the front end at 25 C with the default solver, in which the poly resistors carry 0.4 % of the noise power. It then runs the controller's search at -40 C and at 125 C with both-edge count quantization, holds each code over the sweep, converts chopped in 1 ms windows and finds TRIM at 25 C. One run takes about 50 to 70 s of CPU.
+
+Its limits, as built: the noise estimate is taken at SWAP low and 25 C and leaves out the CCOs' own jitter; the quantization assumes evenly spaced edges; and all decks of one sample start from the same mismatch seed, so the k-th device of the oscillator deck draws the same deviate as the k-th device of the front-end deck, a small false correlation between blocks.
+
 ## Records
 
 The sweeps that are too long for CI are committed as records, each naming the command that made it. A failed run stays in its record.
@@ -118,6 +124,7 @@ The sweeps that are too long for CI are committed as records, each naming the co
 | `make model CORNER=ss` | runs the behavioural model at one corner with nominal models (add `--seed N` through `python3 -m shatemp.model` for a mismatch sample) and writes its figures, sweeps and plots to build/model/CORNER |
 | `make datasheet RUN="..."` | builds doc/datasheet.md and its plots from the last `signoff run` (build/signoff/*/spec/values.csv, named by RUN) and from model runs at tt, ss and ff |
 | `make logic` | runs the controller's self-checking bench and reset test under Icarus |
+| `make logic-cases` | rewrites the logic bench's CCO cases (tests/cases/logic_ccos.csv) from the model runs of `make datasheet` |
 | `make flow` | runs the controller through the kit's OpenROAD flow in build/flow and prints slack_ns and violations |
 | `make gmid` | rebuilds the gm/ID tables in doc/gmid/ |
 
