@@ -87,4 +87,9 @@ The model simulates each DAC weight alone. The two low weights, built from 160 u
 
 Accuracy at the slow and fast corners
 -------------------------------------
-The model's first run with ten samples reads 0.15 to 0.83 C after the one-point trim at tt, but +6.3 to +8.0 C at ss and -9.1 to -10.4 C at ff. The CCOs leave under 0.01 C after chopping, so nearly all of it comes from the front end. The DTMOST array alone accounts for +3.8 and -5.5 C (review cases S5 and S6). The model's budget terms put 1.6 to 2.9 C in the curvature of the front end's reading and 0.3 to 0.9 C in the trim's drift. Where the remaining 2 to 4 C comes from has not been split out yet, and no fix has been tried. temp_error stands in signoff/pending with these figures.
+The model's first run with ten samples reads 0.15 to 0.83 C after the one-point trim at tt, but +6.3 to +8.0 C at ss and -9.1 to -10.4 C at ff. The CCOs leave under 0.01 C after chopping, so nearly all of it comes from the front end. The DTMOST array alone accounts for +3.8 and -5.5 C (review cases S5 and S6). The model's budget terms put 1.6 to 2.9 C in the curvature of the front end's reading and 0.3 to 0.9 C in the trim's drift. The nominal runs at each corner (`python3 -m shatemp.model --corner CORNER`, as scripts/datasheet.py runs them, on the tree of commit 436d4b9) split it at 125 C. Against 25 C, the ratio I_P/I_C rises 2.8 % more at ss than at tt and 4.3 % less at ff, which reads as about +5.7 and -8.6 C at 2.0 C a percent:
+
+- I_P's rise follows dV_SG's shape, which is 1.3 % steeper at ss and 2.2 % flatter at ff than at tt (dV_SG/T is not constant even at tt: 204 to 195 uV/K from -40 to 125 C). At ff that is the D8 compression of S5.
+- I_C's fall follows V_SG of D_T, whose slope is -0.722, -0.711 and -0.696 mV/K at ss, tt and ff, 1.6 % steeper and 2.1 % flatter than tt. The trim moves V_SG by a constant and leaves the slope, so this is a gain error on the CTAT side. V_SG's slope follows I_B (0.694, 0.802 and 0.945 uA at 25 C), which follows rsil's sheet resistance (S6).
+
+Both halves follow I_B and the MOS corner, so the fix has to make the shapes of dV_SG and V_SG independent of I_B's spread, for instance by biasing the DTMOSTs with a current that does not follow rsil. No fix has been tried. temp_error stands in signoff/pending with these figures.

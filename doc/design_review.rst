@@ -29,7 +29,7 @@ Plan
      - high
      - Calibrating CCO_C on a second current copy leaves the copies' mismatch in every reading.
      - Calibration runs both CCOs on two I_B copies, and SWAP exchanges them halfway through each step (shatemp_steer).
-     - The logic bench (`make logic`, the row logic_bench) checks in seven cases of CCO gain (0.94 to 1.07) and copy ratio (0.99 to 1.01) that SWAP rises exactly halfway through each search step and falls at its end. cco_residual in the model (`signoff sim signoff/shatemp.toml model`, ten samples at tt, ss and ff, on the tree of commit caee2c6 with the model added): 0.018 to 0.228 %, met.
+     - The logic bench (`make logic`, the row logic_bench) checks in nine cases (tt, ss and ff at -40, 25 and 125 C, frequencies from the model's nominal runs) with CCO_C gains of 0.94 to 1.07 and copy ratios of 0.99 to 1.01 that SWAP rises exactly halfway through each search step and falls at its end. cco_residual in the model (`signoff sim signoff/shatemp.toml model`, ten samples at tt, ss and ff, on the tree of commit caee2c6 with the model added): 0.018 to 0.228 %, met.
    * - R4
      - high
      - Clearing the bit when N_C > N_P biases the search by a full step and two counts, 0.36 to 0.52% at ss, -40 C.

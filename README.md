@@ -25,31 +25,31 @@ In calibration the two CCOs run on two copies of I_B, which SWAP exchanges halfw
 
 ## Results
 
-The table is spec/table.md of the CI run (`bash .ci/run`, which calls `make test` and so `signoff run` on signoff/shatemp.toml and signoff/shatemp_core.toml) on a clean clone of commit ffa0522, 2026-12-21, which took 95 minutes on 8 cores with record runs beside it for part of that time. Its verdict for shatemp was SIGNOFF OPEN: the six transistor rows and the project's row swap_exchange are met at tt, ss and ff, startup and cvm_stability on the extracted core, and everything that failed stands in signoff/pending. The planted fault follower_cascode_on_drain took supply_sensitivity to 10.2 C at ss, and swap_exchanges_nothing took swap_exchange to -3.9e-7 at ff, 125 C. For shatemp_core the same run gave SIGNOFF PASS, with zero DRC errors in the kit's deck, an LVS match, core_stability met on the extracted core, and the planted fault dummy_on_sensing_node caught by LVS. The rows on the model, the logic bench and the flow are not built yet.
+The table is spec/table.md of the CI run (`bash .ci/run`, which calls `make test` and so `signoff run` on signoff/shatemp.toml and signoff/shatemp_core.toml) on a clean clone of commit 436d4b9, 2026-12-21, which took 87 minutes on 8 cores. Its verdict for shatemp was SIGNOFF OPEN. Every transistor row, the model's cco_residual and resolution, the logic bench, the reset test, the flow's slack and violations and the project's row swap_exchange are met at every corner where they apply; temp_error misses at ss and ff and model_agreement has no bench yet, and both stand in signoff/pending. All four planted faults were caught: chopped_sums_not_exchanged took logic_bench to 138 failures, dac_lsb_short_segments took cco_residual to 0.534 % at ss, follower_cascode_on_drain took supply_sensitivity to 10.2 C at ss, and swap_exchanges_nothing took swap_exchange to -4.4e-7 at ss, 125 C. For shatemp_core the same run gave SIGNOFF PASS, with zero DRC errors in the kit's deck, an LVS match, core_stability met on the extracted core, and the planted fault dummy_on_sensing_node caught by LVS. The conversion bench took 42, 31 and 50 minutes at tt, ff and ss.
 
-In that commit the trim reference was seeded in its cell, which slowed the conversion (doc/design_failures.rst, Trim reference seeded in its cell). Commit 58da2d2 seeds it in the benches again, so its cells and the benches that the rows read are those of commits ce46389 and c6418a5, apart from the startup bench's SWAP check, now the row swap_exchange. The whole CI has not run on 58da2d2. Its startup, supply and loop benches ran at tt, ss and ff with `signoff sim`, and gave supply_sensitivity 0.0058 to 0.072 C, startup 0.00069 to 0.153 %, cvm_stability 0.508 to 0.538 and swap_exchange 0.9997 to 0.99999; swap_exchanges_nothing applied to a copy took swap_exchange to -6.7e-8 at ss, -40 C. Its conversion bench and cells, run at tt on a clone of c6418a5, gave 0.26888 C for conversion_typical, 0.50284 counts and 14.993 uA in 30.8 minutes. These are the figures of the CI run of ce46389; where they differ from the table below, the table is ffa0522's.
+The commit after it rewrote the logic bench's cases from the model (scripts/logic_cases.py); on that table the bench gives 0 failures and the planted controller fault 166, run with `signoff sim` and benches/logic/run.py.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Temperature error, -40 to 125 C, after a one-point offset trim at 25 C, with mismatch, 3 sigma (model) | at most 3 |  | C |  |  |  | not measured |
-| Stretch: temperature error after the one-point trim, 3 sigma (model) | at most 1.5 |  | C |  |  |  | not measured (stretch) |
-| Temperature error before trim, reported (model) | no limit |  | C |  |  |  | not measured (stretch) |
-| Residual CCO mismatch after the full 512-cycle search, with count quantization (model on transistor-measured CCO and DAC frequencies) | at most 0.3 |  | % |  |  |  | not measured |
-| CCO mismatch before calibration, reported (transistor-measured) | no limit |  | % |  |  |  | not measured (stretch) |
-| Resolution in a 1 ms conversion, rms, quantization and .noise estimate (model) | at most 0.15 |  | C |  |  |  | not measured |
-| Thermal noise in a 1 ms conversion, rms, an estimate from .noise (model) | no limit |  | C |  |  |  | not measured (stretch) |
+| Temperature error, -40 to 125 C, after a one-point offset trim at 25 C, with mismatch, 3 sigma (model) | at most 3 | 10.942 | C | ff, 3sigma of 10 samples | -0.16408 | 10.942 | missed on the schematic |
+| Stretch: temperature error after the one-point trim, 3 sigma (model) | at most 1.5 | 10.942 | C | ff, 3sigma of 10 samples | -0.16408 | 10.942 | missed on the schematic (stretch) |
+| Temperature error before trim, reported (model) | no limit | 0.35404 | C | tt sample 1 | -24.531 | 27.558 | measured on the schematic (stretch) |
+| Residual CCO mismatch after the full 512-cycle search, with count quantization (model on transistor-measured CCO and DAC frequencies) | at most 0.3 | 0.2282 | % | ss sample 6 | 0.018452 | 0.2282 | met on the schematic |
+| CCO mismatch before calibration, reported (transistor-measured) | no limit | -0.16844 | % | tt sample 1 | -0.70103 | 1.4378 | measured on the schematic (stretch) |
+| Resolution in a 1 ms conversion, rms, quantization and .noise estimate (model) | at most 0.15 | 0.086633 | C | ss sample 2 | 0.05173 | 0.086633 | met on the schematic |
+| Thermal noise in a 1 ms conversion, rms, an estimate from .noise (model) | no limit | 0.036986 | C | tt sample 1 | 0.035484 | 0.042767 | measured on the schematic (stretch) |
 | Model against a short-window transistor conversion, from that run's mean CCO period ratio | at most 0.5 |  | C |  |  |  | not measured |
-| Reading change from 1.08 to 1.32 V at 25 C (transistors) | at most 1 | 0.074814 | C | ss temp=25 | 0.013577 | 0.074814 | met on the schematic |
-| Bias 20 us after a 10 us supply ramp ends, from its final value, at -40 and 125 C (transistors, core) | at most 2 | 0.15331 | % | ff temp=125 | 0.00058455 | 0.15331 | met on the schematic |
+| Reading change from 1.08 to 1.32 V at 25 C (transistors) | at most 1 | 0.078223 | C | ss temp=25 | 0.023744 | 0.078223 | met on the schematic |
+| Bias 20 us after a 10 us supply ramp ends, from its final value, at -40 and 125 C (transistors, core) | at most 2 | 0.15344 | % | ff temp=125 | 0.00076794 | 0.15344 | met on the schematic |
 | CVM loop gain broken at the mirror, largest magnitude at any frequency, at -40 and 125 C (transistors, core) | at most 0.7 | 0.53765 |  | ff temp=-40 | 0.50827 | 0.53765 | met on the schematic |
-| Analog supply current during a conversion at 1.2 V, 27 C (transistors) | at most 20 | 14.993 | uA | tt | 14.993 | 14.993 | met on the schematic |
-| Whole-sensor reading at 27 C from the run's mean CCO period ratio, against the die temperature (transistors, typical) | at most 3 | 0.26968 | C | tt | 0.26968 | 0.26968 | met on the schematic |
-| Whole-sensor conversion: each counted CCO total against the run's window over its mean period (transistors, every corner) | at most 2 | 0.50114 | counts | tt | 0.28711 | 0.50114 | met on the schematic |
-| Self-checking controller bench around the model: failed checks | at most 0 |  |  |  |  |  | not measured |
-| Icarus reset test: outputs still unknown after reset | at most 0 |  |  |  |  |  | not measured |
-| Controller through the stock OpenROAD flow: worst setup or hold slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Controller through the stock OpenROAD flow: routing and DRC violations | at most 0 |  |  |  |  |  | not measured |
-| Share of a 20 nA mark on one I_B copy that SWAP moves to the other CCO in calibration, at -40 and 125 C | at least 0.8, at most 1.2 | 0.9997 |  | ff temp=125 | 0.9997 | 0.99999 | met on the schematic |
+| Analog supply current during a conversion at 1.2 V, 27 C (transistors) | at most 20 | 15.003 | uA | tt | 15.003 | 15.003 | met on the schematic |
+| Whole-sensor reading at 27 C from the run's mean CCO period ratio, against the die temperature (transistors, typical) | at most 3 | 0.08953 | C | tt | 0.08953 | 0.08953 | met on the schematic |
+| Whole-sensor conversion: each counted CCO total against the run's window over its mean period (transistors, every corner) | at most 2 | 1.0145 | counts | tt | 0.29572 | 1.0145 | met on the schematic |
+| Self-checking controller bench around the model: failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Icarus reset test: outputs still unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Controller through the stock OpenROAD flow: worst setup or hold slack at the slow and fast corners with a 5% derate | at least 0 | 0.0898 | ns | tt | 0.0898 | 0.0898 | met |
+| Controller through the stock OpenROAD flow: routing and DRC violations | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Share of a 20 nA mark on one I_B copy (calibration) and of I_P - I_C (conversion) that SWAP moves to the other CCO, at -40 and 125 C | at least 0.8, at most 1.2 | 0.99969 |  | ff temp=125 | 0.99969 | 1 | met on the schematic |
 
 ## Blocks
 
@@ -90,7 +90,7 @@ The core is drawn by scripts/draw_core.py, which places the kit's own PCells wit
 | flow | flow/run.sh | controller through the kit's stock OpenROAD flow, timed alone at the slow and fast corners with a 5 % derate: slack_ns, violations |
 | cco (by hand) | benches/cco.sp | one CCO with its DAC: freq_hz, idd_ua |
 
-benches/sensor_open.inc is the sensor without its controller, used by the startup and supply benches and by scripts/fit_constants.py. The conversion bench saves SWAP and reads f(I_P) on FP with SWAP low and on FC with SWAP high (f(I_C) the other way), over exactly the cycles that the controller counts, and converts the chopped ratio with the constants in shatemp/constants.py, which are fitted chopped at tt, 1.2 V. In the CI run of commit ce46389 it took about 27 minutes at tt, 42 at ff and 57 at ss on the extracted core, against a target of 10 (signoff/pending, conversion_time), and its time-out is 90 minutes.
+benches/sensor_open.inc is the sensor without its controller, used by the startup and supply benches and by scripts/fit_constants.py. The conversion bench saves SWAP and reads f(I_P) on FP with SWAP low and on FC with SWAP high (f(I_C) the other way), over exactly the cycles that the controller counts, and converts the chopped ratio with the constants in shatemp/constants.py, which are fitted chopped at tt, 1.2 V. In the CI run of commit 436d4b9 it took 42 minutes at tt, 31 at ff and 50 at ss on the extracted core, against a target of 10 (signoff/pending, conversion_time), and its time-out is 150 minutes.
 
 ## Model
 
