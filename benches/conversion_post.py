@@ -171,12 +171,11 @@ def figures(signals, die_temperature, bench):
         raise PostError("no whole chopped window in the conversion phase")
 
     # f(I_P) is read on FP with SWAP low and on FC with SWAP high, f(I_C) the other way.
+    fp, fc = above_half("v(fp)"), above_half("v(fc)")
     f_p, f_c = [], []
     for window in counted:
-        f_p.append((half_frequency(time, above_half("v(fp)"), window.low),
-                    half_frequency(time, above_half("v(fc)"), window.high)))
-        f_c.append((half_frequency(time, above_half("v(fc)"), window.low),
-                    half_frequency(time, above_half("v(fp)"), window.high)))
+        f_p.append((half_frequency(time, fp, window.low), half_frequency(time, fc, window.high)))
+        f_c.append((half_frequency(time, fc, window.low), half_frequency(time, fp, window.high)))
     sum_p, sum_c = float(np.sum(f_p)), float(np.sum(f_c))
     mu = sum_p / (sum_p + bench.constants.lam * sum_c)
     error_c = reading_error([temperature(mu, bench.constants)], [die_temperature])

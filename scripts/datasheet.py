@@ -190,9 +190,10 @@ def plots(folders):
 # DOCUMENT
 def document(run, rows, values, core_values, folders, size):
     width, height = size
-    constants = {}
-    exec((ROOT / "shatemp/constants.py").read_text(), {}, constants)
-    gain = constants["A"] + 2 * constants["C2"] * 0.5
+    sys.path.insert(0, str(ROOT))
+    from shatemp import constants
+
+    gain = constants.A + 2 * constants.C2 * 0.5
     lines = [
         "# shatemp datasheet",
         "",
@@ -224,7 +225,7 @@ def document(run, rows, values, core_values, folders, size):
         "| Item | Value | Source |",
         "|---|---|---|",
         f"| Drawn core (CVM, DTMOST array, R_SIL, R_P, R_C) | {width:.1f} x {height:.1f} um, {width * height / 1e6:.4f} mm2 | bounding box of build/layout/shatemp_core.gds |",
-        f"| Reading | T = A mu + B + C2 mu^2, mu = N_P / (N_P + lambda N_C); A = {constants['A']:.2f}, B = {constants['B']:.2f}, C2 = {constants['C2']:.3f}, lambda = {constants['LAMBDA_PIN']}/64 | shatemp/constants.py, fitted at tt |",
+        f"| Reading | T = A mu + B + C2 mu^2, mu = N_P / (N_P + lambda N_C); A = {constants.A:.2f}, B = {constants.B:.2f}, C2 = {constants.C2:.3f}, lambda = {constants.LAMBDA_PIN}/64 | shatemp/constants.py, fitted at tt |",
         f"| Reading gain dT/dmu at mu = 0.5 | {gain:.0f} K, {gain * 0.25 / 100:.2f} C per percent of ratio | shatemp/constants.py |",
         "| Conversion | 1000 reference cycles (1 ms at 1 MHz), two chopped halves with a 6-cycle blank each | rtl/shatemp_ctrl.sv |",
         "| Calibration | 6-step search of a 0.25 % DAC on CCO_C, 512 reference cycles a step | rtl/shatemp_ctrl.sv |",
@@ -261,7 +262,7 @@ def main(argv=None):
     try:
         values = read_values(args.values)
         core_values = read_values(args.core_values)
-        rows = read_rows(LIMITS) + [row for row in read_rows(ROOT / "signoff/shatemp.toml")]
+        rows = read_rows(LIMITS) + read_rows(ROOT / "signoff/shatemp.toml")
         size = core_size()
         jobs = [(corner, seed) for corner in CORNERS for seed in (None, *SEEDS)]
         with ThreadPoolExecutor(WORKERS) as pool:

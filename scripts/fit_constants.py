@@ -64,9 +64,8 @@ def main():
         folder = Path(name)
         shutil.copy(KIT / "libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
         with ThreadPoolExecutor(WORKERS) as pool:
-            low = list(pool.map(lambda temp: frequencies(temp, 0, folder), TEMPERATURES))
-            high = list(pool.map(lambda temp: frequencies(temp, 1, folder), TEMPERATURES))
-    points = [(p_low + c_high, c_low + p_high) for (p_low, c_low), (p_high, c_high) in zip(low, high)]
+            runs = list(pool.map(lambda job: frequencies(*job, folder), [(temp, swap) for temp in TEMPERATURES for swap in (0, 1)]))
+    points = [(p_low + c_high, c_low + p_high) for (p_low, c_low), (p_high, c_high) in zip(runs[0::2], runs[1::2])]
     ratios = numpy.array([p / c for p, c in points])
     lambda_pin = int(round(64 * numpy.interp(42.5, TEMPERATURES, ratios)))
     lam = lambda_pin / 64
