@@ -12,7 +12,7 @@ CORE_GDS := $(BUILD)/layout/shatemp_core.gds
 CORE_SOURCES := scripts/draw_core.py scripts/core_pcells.py cells/shatemp_core.spice cells/shatemp_cvm.spice \
 	cells/shatemp_dtmost.spice cells/shatemp_res.spice
 
-.PHONY: all rtl logic logic-cases gds core test pytest signoff typ corners crossings mc dtmost constants gmid clean
+.PHONY: all rtl logic logic-cases gds core test pytest signoff typ corners crossings profile mc dtmost constants gmid clean
 
 all: rtl gds
 
@@ -81,6 +81,10 @@ corners: rtl gds
 	$(PYTHON) scripts/corners.py --jobs $(JOBS) --record doc/records/corners_startup.md startup
 	$(PYTHON) scripts/corners.py --jobs $(JOBS) --record doc/records/corners_supply.md supply
 	$(PYTHON) scripts/corners.py --jobs $(JOBS) --record doc/records/corners_conversion.md conversion
+
+# The conversion deck's simulation cost over a short stretch, at tt, ss and ff
+profile: rtl gds
+	$(PYTHON) scripts/corners.py --jobs 3 --record doc/records/conversion_profile.md profile
 
 crossings: rtl gds
 	$(PYTHON) scripts/crossings.py --jobs $(JOBS) --record doc/records/crossings.md loop trim ccostep
