@@ -16,7 +16,13 @@ module shatemp_ctrl (
   output logic        cal_done
 );
 
-  localparam int SETTLE_CYCLES = 32;
+  // Reference cycles from reset's release to CAL's rise, the first rising edge included, for the
+  // analog bias to come up after power-up. The short window, for simulation, waits just long
+  // enough that the search's first count still starts 20 cycles (20 us at 1 MHz) after reset's
+  // release (settle + CAL blank + synchroniser delay), the time in which the specification's
+  // start-up row asks the bias to settle within 2 %. The long window keeps 32.
+  localparam int SETTLE_LONG   = 32;
+  localparam int SETTLE_SHORT  = 2;   // at least 2: the START edge is one of them
   localparam int CAL_BLANK     = 16;
   localparam int STEP_BLANK    = 4;
   localparam int SYNC_DELAY    = 2;  // synchroniser latency, added to every blank
@@ -130,16 +136,17 @@ module shatemp_ctrl (
   assign c_faster = 26'(step_c) * 26'd800 > 26'(step_p) * 26'd801;
 
   // SEQUENCER
-  typedef enum logic [1:0] {SETTLE, BLANK, COUNT} state_t;
+  typedef enum logic [1:0] {START, SETTLE, BLANK, COUNT} state_t;
 
   state_t      state;
   logic [9:0]  timer;
   logic [5:0]  trial;
   logic [5:0]  kept;
-  logic [9:0]  half_length, window_length, count_length;
+  logic [9:0]  settle_length, half_length, window_length, count_length;
   logic        count_start, count_end;
   logic        launch;
 
+  assign settle_length = short_window ? 10'(SETTLE_SHORT) : 10'(SETTLE_LONG);
   assign half_length   = short_window ? 10'(HALF_SHORT) : 10'(HALF_LONG);
   assign window_length = short_window ? 10'(WINDOW_SHORT) : 10'(WINDOW_LONG);
   // A conversion half less its blank: 26 cycles short, 494 long.
@@ -153,8 +160,8 @@ module shatemp_ctrl (
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      state    <= SETTLE;
-      timer    <= 10'(SETTLE_CYCLES - 1);
+      state    <= START;
+      timer    <= '0;
       trial    <= 6'b100000;
       cal      <= 1'b0;
       swap     <= 1'b0;
@@ -168,6 +175,13 @@ module shatemp_ctrl (
       timer <= timer - 10'd1;
     end else begin
       case (state)
+        START: begin
+          // The first edge after reset; the timer counts the settle wait's other edges, so
+          // that the reset value stays a constant whatever short_window is.
+          state <= SETTLE;
+          timer <= settle_length - 10'd2;
+        end
+
         SETTLE: begin
           cal   <= 1'b1;
           dac   <= trial;
@@ -196,13 +210,16 @@ module shatemp_ctrl (
             state <= BLANK;
             timer <= 10'(STEP_BLANK + SYNC_DELAY - 1);
           end else if (trial[0]) begin
-            // The CAL blank, then the first window's own step blank.
+            // CAL, SWAP and the DAC change on this one edge, so the CAL blank, the longer,
+            // covers the first window's step blank too: the first window's SWAP-low half
+            // starts STEP_BLANK + SYNC_DELAY cycles before the CAL blank ends and counts
+            // count_length cycles from there, as every other half does.
             dac      <= kept;
             swap     <= 1'b0;
             cal      <= 1'b0;
             cal_done <= 1'b1;
             state    <= BLANK;
-            timer    <= 10'(CAL_BLANK + SYNC_DELAY + STEP_BLANK + SYNC_DELAY - 1);
+            timer    <= 10'(CAL_BLANK + SYNC_DELAY - 1);
           end else begin
             dac   <= kept | (trial >> 1);
             trial <= trial >> 1;

@@ -6,6 +6,8 @@ module tb_logic;
   localparam int MAX_CYCLES   = 16000;
   localparam int MAX_HALVES   = 64;
   localparam int MAX_EVENTS   = 256;
+  localparam int SETTLE_LONG  = 32;  // rising edges from reset's release to CAL's rise, inclusive
+  localparam int SETTLE_SHORT = 2;   // so that the search's first count starts on the 20th edge
   localparam int SYNC_DELAY   = 2;   // synchroniser latency in cycles
   localparam int STEP_BLANK   = 4;   // review case R10: cycles after a dac or SWAP change
   localparam int CAL_BLANK    = 16;  // review case R10: cycles after a CAL change
@@ -22,7 +24,7 @@ module tb_logic;
   string  case_name, mode;
   real    f_ib, f_ip, f_ic, gain_c, copy_ratio, dac_step, tau_ns;
   integer short_sel, lambda_pin, windows, seed;
-  integer window, half_cycles, count_cycles;
+  integer window, half_cycles, count_cycles, settle_cycles;
 
   // DEVICE UNDER TEST
   logic        clk = 1'b0;
@@ -163,8 +165,9 @@ module tb_logic;
   end
 
   // RECORDS
-  // At rising edge k the bench keeps the edges made before it. The controller's counts at a latch
-  // on edge k are the edges made before edge k - 2 (two synchroniser stages).
+  // Rising edge 0 is the first after reset's release. At rising edge k the bench keeps the edges
+  // made before it. The controller's counts at a latch on edge k are the edges made before edge
+  // k - 2 (two synchroniser stages).
   integer hist_p [0:MAX_CYCLES-1];
   integer hist_c [0:MAX_CYCLES-1];
   integer cyc = 0;
@@ -180,6 +183,7 @@ module tb_logic;
   integer hv_swap [0:MAX_HALVES-1];
   integer hv_dac [0:MAX_HALVES-1];
   integer k0 = -1;
+  integer first_count = -1;  // the edge at which the first count starts
 
   // Output changes, taken on the falling clock edge after the rising edge that made them.
   typedef enum int {SWAP_RISE, SWAP_FALL, DAC_CHANGE, CAL_RISE, CAL_FALL, DONE_RISE, DONE_FALL} event_t;
@@ -246,6 +250,8 @@ module tb_logic;
 
     if (dut.count_start) begin
       k0 = cyc;
+      if (first_count < 0)
+        first_count = cyc;
       // Review case R10: counting starts 4 cycles after a dac or SWAP change and 16 after a
       // CAL change, each plus the synchroniser's 2.
       check(cyc - last_step_change >= STEP_BLANK + SYNC_DELAY,
@@ -394,9 +400,13 @@ module tb_logic;
   // or CAL's fall; SWAP is low at the start, rises once inside the step and falls at its end.
   // SWAP rises halfway through each step; in the first step the SWAP-low part is longer by the
   // extra CAL blank (CAL_BLANK - STEP_BLANK cycles), so that both halves count equally long.
-  // Conversion: windows of `window` cycles tile time from the end of the CAL blank
-  // (CAL's fall + CAL_BLANK + SYNC_DELAY): SWAP rises half a window after each window's start and
-  // falls at its end. cal_done rises with CAL's fall and stays high.
+  // Settle: CAL rises on the settle_cycles-th rising edge after reset's release, and the search's
+  // first count starts CAL_BLANK + SYNC_DELAY edges later.
+  // Conversion: SWAP and the dac change with CAL's fall, so the CAL blank covers the first
+  // window's step blank, and windows of `window` cycles tile time from STEP_BLANK + SYNC_DELAY
+  // cycles before the end of the CAL blank (CAL's fall + CAL_BLANK - STEP_BLANK): the first count
+  // starts as the CAL blank ends, SWAP rises half a window after each window's start and falls at
+  // its end. cal_done rises with CAL's fall and stays high.
   task automatic judge_sequence();
     integer e, cal_rise, cal_fall, nrise, nfall, ndone_rise, ndone_fall, step, nbound;
     integer bound [0:STEPS];
@@ -426,6 +436,14 @@ module tb_logic;
               $sformatf("cal_done rises at cycle %0d, CAL falls at %0d", ev_cyc[e], cal_fall));
     if (cal_rise < 0 || cal_fall < 0)
       return;
+
+    // settle
+    check(cal_rise == settle_cycles - 1,
+          $sformatf("CAL rises on rising edge %0d after reset's release, %0d expected",
+                    cal_rise + 1, settle_cycles));
+    check(first_count == cal_rise + CAL_BLANK + SYNC_DELAY,
+          $sformatf("the first count starts on rising edge %0d after reset's release, %0d expected",
+                    first_count + 1, cal_rise + CAL_BLANK + SYNC_DELAY + 1));
 
     // calibration steps
     nbound = 1;
@@ -468,7 +486,7 @@ module tb_logic;
     end
 
     // conversion windows
-    start = cal_fall + CAL_BLANK + SYNC_DELAY;
+    start = cal_fall + (CAL_BLANK + SYNC_DELAY) - (STEP_BLANK + SYNC_DELAY);
     k = 0;
     for (e = 0; e < nevents && e < MAX_EVENTS; e++)
       if (ev_cyc[e] > cal_fall && (ev_kind[e] == SWAP_RISE || ev_kind[e] == SWAP_FALL)) begin
@@ -518,13 +536,14 @@ module tb_logic;
     window       = short_sel ? WINDOW_SHORT : WINDOW_LONG;
     half_cycles  = short_sel ? HALF_SHORT : HALF_LONG;
     count_cycles = window / 2 - (STEP_BLANK + SYNC_DELAY);
+    settle_cycles = short_sel ? SETTLE_SHORT : SETTLE_LONG;
     short_window = short_sel[0];
     lambda       = lambda_pin[7:0];
     fc_from      = f_ic * gain_c;
     fc_to        = fc_from;
     fc_t0        = 0.0;
     // settle, CAL blank, six steps, CAL blank and the windows, with room to spare
-    limit = 32 + CAL_BLANK + SYNC_DELAY + STEPS * 2 * (half_cycles + STEP_BLANK + SYNC_DELAY)
+    limit = settle_cycles + CAL_BLANK + SYNC_DELAY + STEPS * 2 * (half_cycles + STEP_BLANK + SYNC_DELAY)
             + CAL_BLANK + SYNC_DELAY + (windows + 1) * window + 100;
     if (limit + 10 > MAX_CYCLES) begin
       $display("ABORT case %s: %0d cycles are more than the bench's %0d", case_name, limit, MAX_CYCLES);
@@ -534,8 +553,7 @@ module tb_logic;
 
     // Reset falls after time zero, because Icarus needs that edge to leave X.
     #200 rst_n = 1'b0;
-    #2100 rst_n = 1'b1;   // released between clock edges, at 2.3 us
-    @(negedge clk);
+    #2100 rst_n = 1'b1;   // released between clock edges, at 2.3 us; rising edge 0 is at 2.5 us
     cal_was  = cal;
     swap_was = swap;
     dac_was  = dac;

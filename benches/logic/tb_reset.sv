@@ -5,6 +5,10 @@ module tb_reset;
 
   localparam int HOLD_CYCLES  = 3;
   localparam int AFTER_CYCLES = 400;
+  // The conversion case runs this many cycles after its release, which leaves the new search 8
+  // cycles into its fourth step of six: with the short window CAL rises on the 2nd edge, the
+  // first step takes 28 cycles (CAL blank 18, step blank 6, two halves of 2) and each other 16.
+  localparam int SEARCH_AT    = 2 + 28 + 2 * 16 + 8;
   localparam int OUTPUT_BITS  = 56;
 
   logic        clk = 1'b0;
@@ -80,7 +84,7 @@ module tb_reset;
     reset_case("start", AFTER_CYCLES);
 
     // Reset in the middle of a conversion, five cycles after a window's divide starts; the case
-    // runs 100 cycles after the release, into the new search.
+    // runs SEARCH_AT cycles after the release, into the new search.
     waited = 0;
     while (valid !== 1'b1 && waited < 2000) begin
       @(negedge clk);
@@ -89,11 +93,11 @@ module tb_reset;
     repeat (64 - 18 + 4) @(negedge clk);
     if (cal_done !== 1'b1 || dut.div_steps == 0)
       $display("note: case conversion: the divider is not running when reset falls");
-    reset_case("conversion", 100);
+    reset_case("conversion", SEARCH_AT);
 
     // Reset in the middle of the search that the last release started (its fourth step of six).
-    if (cal !== 1'b1 || cal_done !== 1'b0)
-      $display("note: case search: the search is not running when reset falls");
+    if (cal !== 1'b1 || cal_done !== 1'b0 || dut.trial !== 6'd4)
+      $display("note: case search: the search is not in its fourth step when reset falls");
     reset_case("search", AFTER_CYCLES);
 
     $display("END unknown_outputs %0d", total);
