@@ -16,11 +16,9 @@ module shatemp_ctrl (
   output logic        cal_done
 );
 
-  // Reference cycles from reset's release to CAL's rise, the first rising edge included, for the
-  // analog bias to come up after power-up. The short window, for simulation, waits just long
-  // enough that the search's first count still starts 20 cycles (20 us at 1 MHz) after reset's
-  // release (settle + CAL blank + synchroniser delay), the time in which the specification's
-  // start-up row asks the bias to settle within 2 %. The long window keeps 32.
+  // Cycles from reset's release to CAL's rise, for the analog bias to come up. The short window
+  // waits just long enough that the search's first count starts 20 cycles (20 us) after reset
+  // (settle, CAL blank and synchroniser delay), the start-up time the bias is held to.
   localparam int SETTLE_LONG   = 32;
   localparam int SETTLE_SHORT  = 2;   // at least 2: the START edge is one of them
   localparam int CAL_BLANK     = 16;
