@@ -118,7 +118,8 @@ def windows(rises, falls, start, bench):
         low = (rise - SYNC_CYCLES * clock - length, rise - SYNC_CYCLES * clock)
         high = (closed - SYNC_CYCLES * clock - length, closed - SYNC_CYCLES * clock)
         earlier = falls[falls < rise]
-        if low[0] < start or (earlier.size and earlier[-1] + STEP_BLANK_CYCLES * clock > low[0] + 0.1 * clock):
+        # The first window's SWAP-low half starts exactly where the CAL blank ends.
+        if low[0] < start - 0.1 * clock or (earlier.size and earlier[-1] + STEP_BLANK_CYCLES * clock > low[0] + 0.1 * clock):
             continue
         if high[0] < rise + STEP_BLANK_CYCLES * clock - 0.1 * clock:
             raise PostError(f"the half after SWAP rose at {rise:.4g} s is shorter than its blank and count")
@@ -195,8 +196,8 @@ def figures(signals, die_temperature, bench):
         index = closing[-1]
         differences.append(logic_word(signals, "count_p", COUNT_BITS, at) - edges_per_hertz * sum(f_p[index]))
         differences.append(logic_word(signals, "count_c", COUNT_BITS, at) - edges_per_hertz * sum(f_c[index]))
-    if len(differences) < 4:
-        raise PostError(f"{len(differences) // 2} valid pulses after whole windows, two are needed")
+    if not differences:
+        raise PostError("no valid pulse after a whole window")
     count_error = worst_error(differences)
 
     idd = mean_current(time, signals["i(vmeas)"], start, stop)

@@ -24,11 +24,11 @@ CAL_DONE = 10e-6
 START = CAL_DONE + EDGE / 2 + 16e-6
 BENCH = post.Bench(Constants(a=300.0, b=-100.0, c2=8.0, lam=1.25), clock_period=1e-6, window_cycles=32)
 
-# Chopped windows of 32 cycles after an 18-cycle blank: SWAP rises halfway and falls at the end.
-# Each half is counted for its last 10 cycles but 2, after a blank of 4 that runs at a wrong
-# frequency here, so a blank read by mistake shows.
-RISES = [44e-6, 76e-6, 108e-6]
-FALLS = [60e-6, 92e-6, 124e-6]
+# Chopped windows of 32 cycles: SWAP rises halfway and falls at the end. Each half is counted for
+# its last 10 cycles but 2, after a blank of 4 that runs at a wrong frequency here, so a blank read
+# by mistake shows. The first window's SWAP-low half is counted from the end of the CAL blank on.
+RISES = [38e-6, 70e-6, 102e-6]
+FALLS = [54e-6, 86e-6, 118e-6]
 F_IP = 2.0e6  # on CCO_P; CCO_C is 4 % slower
 F_IC = 1.6e6
 GAIN_C = 0.96
@@ -37,7 +37,7 @@ TRUE_READING = 52.0  # ratio (2 + 1.92) / (1.536 + 1.6) = 1.25, mu = 0.5, T = 15
 
 # Valid pulses with the counts that follow them. The first is before the conversion phase and
 # the last is too close to the end to be sampled. Expected counts are 20 us times 3.92 and 3.136 MHz.
-VALID_TIMES = [22.2e-6, 78.2e-6, 110.2e-6, 129.8e-6]
+VALID_TIMES = [16.2e-6, 72.2e-6, 104.2e-6, 129.8e-6]
 COUNTS_P = [0, 78, 79, 0]
 COUNTS_C = [0, 63, 62, 0]
 COUNT_ERROR = 0.72
@@ -84,7 +84,7 @@ def bit_steps(times, words, bit):
 
 def chopped(low, high):
     """Square-wave segments of a CCO at frequency low with SWAP low and high with SWAP high."""
-    segments = [(0.1e-6, 28e-6, 2.1e6), (28e-6, RISES[0], low)]
+    segments = [(0.1e-6, 24e-6, 2.1e6), (24e-6, RISES[0], low)]
     changes = sorted([(time, high) for time in RISES] + [(time, low) for time in FALLS])
     for (time, frequency), (following, _) in zip(changes, changes[1:] + [(STOP, None)]):
         segments += [(time, time + 3e-6, BLANK_FREQUENCY), (time + 3e-6, following, frequency)]
@@ -177,10 +177,19 @@ def test_script_fails_without_raw_file(tmp_path):
     assert "conversion.raw" in result.stderr
 
 
-@pytest.mark.parametrize("valid_times", [[], [22.2e-6], [22.2e-6, 78.2e-6]])
-def test_too_few_valid_pulses_fail(tmp_path, capsys, valid_times):
+@pytest.mark.parametrize("valid_times", [[], [16.2e-6]])
+def test_no_valid_pulse_after_a_window_fails(tmp_path, capsys, valid_times):
     write_raw(tmp_path / "conversion.raw", conversion_run(valid_times=valid_times))
-    assert "valid pulses" in failure(tmp_path, capsys)
+    assert "valid pulse" in failure(tmp_path, capsys)
+
+
+def test_first_window_alone(tmp_path):
+    # Counts 78 and 63 against 78.4 and 62.72 expected.
+    write_raw(tmp_path / "conversion.raw", conversion_run(valid_times=[16.2e-6, 72.2e-6]))
+    signals = post.read_raw(tmp_path / "conversion.raw", post.required_vectors())
+    results = post.figures(signals, TRUE_READING, BENCH)
+    assert results["count_error"] == pytest.approx(0.4, abs=1e-9)
+    assert results["error_c"] == pytest.approx(0.0, abs=1e-9)
 
 
 def test_negative_current_fails(tmp_path, capsys):
@@ -219,9 +228,14 @@ def test_halves_read_by_current(run_folder):
     signals = post.read_raw(run_folder / "conversion.raw", post.required_vectors())
     found = post.windows(np.array(RISES), np.array(FALLS), START, BENCH)
     assert [window.closed for window in found] == FALLS
-    assert found[0].low == pytest.approx((32e-6, 42e-6)) and found[0].high == pytest.approx((48e-6, 58e-6))
+    assert found[0].low == pytest.approx((26e-6, 36e-6)) and found[0].high == pytest.approx((42e-6, 52e-6))
     above = signals["v(fc)"] - VDD / 2
     assert post.half_frequency(signals["time"], above, found[1].high) == pytest.approx(GAIN_C * F_IP)
+
+
+def test_window_counted_inside_cal_blank_is_dropped():
+    found = post.windows(np.array(RISES), np.array(FALLS), START + 1e-6, BENCH)
+    assert [window.closed for window in found] == FALLS[1:]
 
 
 def test_supply_lost_in_conversion_fails(tmp_path, capsys):
