@@ -1,5 +1,4 @@
 * One-point trim: a bipolar offset on V_SG, sourced into R_C's top (XT) or into the CTAT output (IC)
-.include shatemp_logic.spice
 
 .subckt shatemp_trim VDD VSS GM PC NB XT IC TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 TRIM7
 * The unit current is (V_SG(D_A) + 3.25 (V_SG(D_A) - V_SG(D_B))) / R on rppd, a DTMOST bandgap over
@@ -63,33 +62,10 @@ XMHCA HSA YA VDD VDD sg13_lv_pmos w=0.68u l=16u as=0.2312p ad=0.2312p ps=2.04u p
 XMHKA HSA NB VSS VSS sg13_lv_nmos w=0.3u l=64u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; about a third of the copy's current
 XMHPA VSS HSA YA VDD sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* NEGATIVE DECODE
-XI0 VDD VSS TRIM0 TRIM0B shatemp_inv
-XI1 VDD VSS TRIM1 TRIM1B shatemp_inv
-XI2 VDD VSS TRIM2 TRIM2B shatemp_inv
-XI3 VDD VSS TRIM3 TRIM3B shatemp_inv
-XI4 VDD VSS TRIM4 TRIM4B shatemp_inv
-XI5 VDD VSS TRIM5 TRIM5B shatemp_inv
-XI6 VDD VSS TRIM6 TRIM6B shatemp_inv
-XI7 VDD VSS TRIM7 TRIM7B shatemp_inv
-XNN0 VDD VSS TRIM7B TRIM0B NN0 shatemp_nand2
-XNN1 VDD VSS TRIM7B TRIM1B NN1 shatemp_nand2
-XNN2 VDD VSS TRIM7B TRIM2B NN2 shatemp_nand2
-XNN3 VDD VSS TRIM7B TRIM3B NN3 shatemp_nand2
-XNN4 VDD VSS TRIM7B TRIM4B NN4 shatemp_nand2
-XNN5 VDD VSS TRIM7B TRIM5B NN5 shatemp_nand2
-XNN6 VDD VSS TRIM7B TRIM6B NN6 shatemp_nand2
-XNE0 VDD VSS NN0 NE0 shatemp_inv
-XNE1 VDD VSS NN1 NE1 shatemp_inv
-XNE2 VDD VSS NN2 NE2 shatemp_inv
-XNE3 VDD VSS NN3 NE3 shatemp_inv
-XNE4 VDD VSS NN4 NE4 shatemp_inv
-XNE5 VDD VSS NN5 NE5 shatemp_inv
-XNE6 VDD VSS NN6 NE6 shatemp_inv
-
 * POSITIVE
 * Codes above 128 source (TRIM - 128) units into XT. A finger of 0.68/16 um is eight units,
 * the low bits are fingers in series, so every unit has the same narrow-width TC as the shunt.
+* A single 0.68/128, /64 or /32 um device carries 1 to 8 % less than its chain, so the chains stay.
 * Each unit passes two series switches, one on TRIM7 and one on its bit, so it needs no decode.
 XPU0_0 PU0_0 YA VDD VDD sg13_lv_pmos w=0.68u l=16u as=0.2312p ad=0.2312p ps=2.04u pd=2.04u
 XPU0_1 PU0_1 YA PU0_0 VDD sg13_lv_pmos w=0.68u l=16u as=0.2312p ad=0.2312p ps=2.04u pd=2.04u
@@ -133,9 +109,15 @@ XPT6 PM6 TRIM6 XT VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u p
 
 * NEGATIVE
 * Codes below 128 source (128 - TRIM) units into IC: the complement of TRIM[6:0] plus one unit.
-* PMOS switches pass IC's 0.64 V at ss -40 C. An idle unit's middle node is pulled down by a PMOS,
-* because a single off switch leaks about 0.2 nA into IC at ff, 125 C, and an NMOS dump with its
-* gate at VSS leaks 1 to 10 nA there.
+* PMOS switches pass IC's 0.64 V at ss -40 C and conduct while their bit is low, so no decoder is
+* needed. Bit k's unit passes XNSk and XNTk into NX, the +1 unit drains into NX, and XNS7 and XNT7
+* pass NX to IC.
+* An idle unit must collapse with its node at VDD. A unit running into a dump draws half the gate
+* current of a collapsed one from YA, which moves every unit by up to 0.5 % at ff 125 C.
+* The first off switch of an idle unit sits at V_SG = 0 and leaks about 0.2 nA at ff 125 C, so a
+* dump takes that leakage and the second switch is held 0.4 V or more below its gate.
+* At 125 C each p+ gate edge leaks about 0.1 nA per um of width at ff, 1 % of the trim at code 44.
+* The switch widths keep that leakage within 0.1 nA of the decoder's at every code.
 XNU0_0 NU0_0 YA VDD VDD sg13_lv_pmos w=0.68u l=16u as=0.2312p ad=0.2312p ps=2.04u pd=2.04u
 XNU0_1 NU0_1 YA NU0_0 VDD sg13_lv_pmos w=0.68u l=16u as=0.2312p ad=0.2312p ps=2.04u pd=2.04u
 XNU0_2 NU0_2 YA NU0_1 VDD sg13_lv_pmos w=0.68u l=16u as=0.2312p ad=0.2312p ps=2.04u pd=2.04u
@@ -145,43 +127,43 @@ XNU0_5 NU0_5 YA NU0_4 VDD sg13_lv_pmos w=0.68u l=16u as=0.2312p ad=0.2312p ps=2.
 XNU0_6 NU0_6 YA NU0_5 VDD sg13_lv_pmos w=0.68u l=16u as=0.2312p ad=0.2312p ps=2.04u pd=2.04u
 XNU0_7 NU0 YA NU0_6 VDD sg13_lv_pmos w=0.68u l=16u as=0.2312p ad=0.2312p ps=2.04u pd=2.04u
 XNC0 NK0 PC NU0 VDD sg13_lv_pmos w=0.68u l=2u as=0.2312p ad=0.2312p ps=2.04u pd=2.04u
-XNS0 NM0 NN0 NK0 VDD sg13_lv_pmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XNT0 IC NN0 NM0 VDD sg13_lv_pmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XNZ0 VSS NE0 NM0 VDD sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XNS0 NM0 TRIM0 NK0 VDD sg13_lv_pmos w=0.6u l=2u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; twice the decoder's switch, for the edge of its pull-down
+XNZ0 NM0 TRIM0 VSS VSS sg13_hv_nmos w=0.3u l=8u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; thick oxide, 1.1 pA off at ff 125 C, where sg13_lv_nmos leaks over 1 nA
+XNT0 NX TRIM0 NM0 VDD sg13_lv_pmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; narrow, its drain sits on NX at every code below 128
 XNU1_0 NU1_0 YA VDD VDD sg13_lv_pmos w=0.68u l=16u as=0.2312p ad=0.2312p ps=2.04u pd=2.04u
 XNU1_1 NU1_1 YA NU1_0 VDD sg13_lv_pmos w=0.68u l=16u as=0.2312p ad=0.2312p ps=2.04u pd=2.04u
 XNU1_2 NU1_2 YA NU1_1 VDD sg13_lv_pmos w=0.68u l=16u as=0.2312p ad=0.2312p ps=2.04u pd=2.04u
 XNU1_3 NU1 YA NU1_2 VDD sg13_lv_pmos w=0.68u l=16u as=0.2312p ad=0.2312p ps=2.04u pd=2.04u
 XNC1 NK1 PC NU1 VDD sg13_lv_pmos w=0.68u l=2u as=0.2312p ad=0.2312p ps=2.04u pd=2.04u
-XNS1 NM1 NN1 NK1 VDD sg13_lv_pmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XNT1 IC NN1 NM1 VDD sg13_lv_pmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XNZ1 VSS NE1 NM1 VDD sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XNS1 NM1 TRIM1 NK1 VDD sg13_lv_pmos w=0.6u l=2u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XNZ1 NM1 TRIM1 VSS VSS sg13_hv_nmos w=0.3u l=8u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XNT1 NX TRIM1 NM1 VDD sg13_lv_pmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XNU2_0 NU2_0 YA VDD VDD sg13_lv_pmos w=0.68u l=16u as=0.2312p ad=0.2312p ps=2.04u pd=2.04u
 XNU2_1 NU2 YA NU2_0 VDD sg13_lv_pmos w=0.68u l=16u as=0.2312p ad=0.2312p ps=2.04u pd=2.04u
 XNC2 NK2 PC NU2 VDD sg13_lv_pmos w=0.68u l=2u as=0.2312p ad=0.2312p ps=2.04u pd=2.04u
-XNS2 NM2 NN2 NK2 VDD sg13_lv_pmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XNT2 IC NN2 NM2 VDD sg13_lv_pmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XNZ2 VSS NE2 NM2 VDD sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XNS2 NM2 TRIM2 NK2 VDD sg13_lv_pmos w=0.6u l=2u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XNZ2 NM2 TRIM2 VSS VSS sg13_hv_nmos w=0.3u l=8u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XNT2 NX TRIM2 NM2 VDD sg13_lv_pmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XNU3 NU3 YA VDD VDD sg13_lv_pmos w=0.68u l=16u as=0.2312p ad=0.2312p ps=2.04u pd=2.04u
 XNC3 NK3 PC NU3 VDD sg13_lv_pmos w=0.68u l=2u as=0.2312p ad=0.2312p ps=2.04u pd=2.04u
-XNS3 NM3 NN3 NK3 VDD sg13_lv_pmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XNT3 IC NN3 NM3 VDD sg13_lv_pmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XNZ3 VSS NE3 NM3 VDD sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XNS3 NM3 TRIM3 NK3 VDD sg13_lv_pmos w=0.6u l=2u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XNZ3 NM3 TRIM3 VSS VSS sg13_hv_nmos w=0.3u l=8u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XNT3 NX TRIM3 NM3 VDD sg13_lv_pmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XNU4 NU4 YA VDD VDD sg13_lv_pmos w=1.36u l=16u ng=2 as=0.4624p ad=0.2584p ps=4.08u pd=2.12u
 XNC4 NK4 PC NU4 VDD sg13_lv_pmos w=1.36u l=2u ng=2 as=0.4624p ad=0.2584p ps=4.08u pd=2.12u
-XNS4 NM4 NN4 NK4 VDD sg13_lv_pmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XNT4 IC NN4 NM4 VDD sg13_lv_pmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XNZ4 VSS NE4 NM4 VDD sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XNS4 NM4 TRIM4 NK4 VDD sg13_lv_pmos w=0.6u l=2u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XNZ4 NM4 TRIM4 VSS VSS sg13_hv_nmos w=0.3u l=8u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XNT4 NX TRIM4 NM4 VDD sg13_lv_pmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XNU5 NU5 YA VDD VDD sg13_lv_pmos w=2.72u l=16u ng=4 as=0.7208p ad=0.5168p ps=6.2u pd=4.24u
 XNC5 NK5 PC NU5 VDD sg13_lv_pmos w=2.72u l=2u ng=4 as=0.7208p ad=0.5168p ps=6.2u pd=4.24u
-XNS5 NM5 NN5 NK5 VDD sg13_lv_pmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XNT5 IC NN5 NM5 VDD sg13_lv_pmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XNZ5 VSS NE5 NM5 VDD sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XNS5 NM5 TRIM5 NK5 VDD sg13_lv_pmos w=0.6u l=2u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XNZ5 NM5 TRIM5 VSS VSS sg13_hv_nmos w=0.3u l=8u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XNT5 NX TRIM5 NM5 VDD sg13_lv_pmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XNU6 NU6 YA VDD VDD sg13_lv_pmos w=5.44u l=16u ng=8 as=1.238p ad=1.034p ps=10.44u pd=8.48u
 XNC6 NK6 PC NU6 VDD sg13_lv_pmos w=5.44u l=2u ng=8 as=1.238p ad=1.034p ps=10.44u pd=8.48u
-XNS6 NM6 NN6 NK6 VDD sg13_lv_pmos w=0.6u l=2u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XNT6 IC NN6 NM6 VDD sg13_lv_pmos w=0.6u l=2u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XNZ6 VSS NE6 NM6 VDD sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XNS6 NM6 TRIM6 NK6 VDD sg13_lv_pmos w=1.2u l=2u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XNZ6 NM6 TRIM6 VSS VSS sg13_hv_nmos w=0.3u l=8u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XNT6 NX TRIM6 NM6 VDD sg13_lv_pmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XNU7_0 NU7_0 YA VDD VDD sg13_lv_pmos w=0.68u l=16u as=0.2312p ad=0.2312p ps=2.04u pd=2.04u
 XNU7_1 NU7_1 YA NU7_0 VDD sg13_lv_pmos w=0.68u l=16u as=0.2312p ad=0.2312p ps=2.04u pd=2.04u
 XNU7_2 NU7_2 YA NU7_1 VDD sg13_lv_pmos w=0.68u l=16u as=0.2312p ad=0.2312p ps=2.04u pd=2.04u
@@ -190,8 +172,8 @@ XNU7_4 NU7_4 YA NU7_3 VDD sg13_lv_pmos w=0.68u l=16u as=0.2312p ad=0.2312p ps=2.
 XNU7_5 NU7_5 YA NU7_4 VDD sg13_lv_pmos w=0.68u l=16u as=0.2312p ad=0.2312p ps=2.04u pd=2.04u
 XNU7_6 NU7_6 YA NU7_5 VDD sg13_lv_pmos w=0.68u l=16u as=0.2312p ad=0.2312p ps=2.04u pd=2.04u
 XNU7_7 NU7 YA NU7_6 VDD sg13_lv_pmos w=0.68u l=16u as=0.2312p ad=0.2312p ps=2.04u pd=2.04u
-XNC7 NK7 PC NU7 VDD sg13_lv_pmos w=0.68u l=2u as=0.2312p ad=0.2312p ps=2.04u pd=2.04u
-XNS7 NM7 TRIM7 NK7 VDD sg13_lv_pmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XNT7 IC TRIM7 NM7 VDD sg13_lv_pmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XNZ7 VSS TRIM7B NM7 VDD sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XNC7 NX PC NU7 VDD sg13_lv_pmos w=0.68u l=2u as=0.2312p ad=0.2312p ps=2.04u pd=2.04u
+XNS7 NM7 TRIM7 NX VDD sg13_lv_pmos w=0.15u l=0.25u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; all 128 units with NX up to 80 mV above IC, narrow for NX's edges
+XNZ7 NM7 TRIM7 VSS VSS sg13_hv_nmos w=0.3u l=8u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XNT7 IC TRIM7 NM7 VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; only ever off at V_SG of -0.4 V or less, so short
 .ends shatemp_trim
