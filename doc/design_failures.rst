@@ -93,3 +93,7 @@ The model's first run with ten samples reads 0.15 to 0.83 C after the one-point 
 - I_C's fall follows V_SG of D_T, whose slope is -0.722, -0.711 and -0.696 mV/K at ss, tt and ff, 1.6 % steeper and 2.1 % flatter than tt. The trim moves V_SG by a constant and leaves the slope, so this is a gain error on the CTAT side. V_SG's slope follows I_B (0.694, 0.802 and 0.945 uA at 25 C), which follows rsil's sheet resistance (S6).
 
 Both halves follow I_B and the MOS corner, so the fix has to make the shapes of dV_SG and V_SG independent of I_B's spread, for instance by biasing the DTMOSTs with a current that does not follow rsil. No fix has been tried. temp_error stands in signoff/pending with these figures.
+
+DTMOST units with fewer, wider fingers
+--------------------------------------
+To cut the extracted core's transistor count (every finger of a multi-finger device, dummies included, is a device of its own there), the DTMOST units were drawn with two fingers of 40 um instead of four of 20 um, at the same 80/4 um per unit and in the same common-centroid pattern. The core extracted to 87 transistors instead of 143, DRC and LVS were clean and the loop gain stayed below 0.57. In the kit's model, however, a PMOS's V_SG at a fixed current rises steeply once a finger is wider than about 20 um: at 1.2 uA and 27 C an 80/4 um unit reads 0.272 V with 5 um fingers, 0.278 V with 20 um, 0.338 V with 40 um and 0.387 V with 80 um. With 40 um fingers V_A, V_C and V_T rose by about 60 mV at every corner, I_C rose 19 % at -40 C and 32 % at 125 C, and dV_SG changed its shape by 0.4 % cold and 1.7 to 3.2 % hot. The model at tt then needed trim codes beyond the ±51 mV span, and eight of its ten samples failed (`signoff sim signoff/shatemp.toml model --corner tt` on a copy of the tree with the two-finger array). One finger of 80 um moved V_SG further and made the core 49 % larger. The array keeps its 20 um fingers, and the core's transistor count was not cut.
