@@ -70,14 +70,25 @@ def dtmost_row(pattern, finger):
     return items
 
 
+def dummy_row(units, finger):
+    """Thin dummies above and below the array: one gate over the footprint of a unit's four fingers.
+
+    Each extracted finger is a transistor of its own in every simulation, so one gate of 17.14 um
+    takes the place of four of 4 um, over the same active strip (18.44 um wide either way)."""
+    items = [tap("ntap1", finger, "VSS")]
+    for _ in range(units):
+        items += [mos("pmos", finger, 17.14, "VSS VSS", "VSS"), tap("ntap1", finger, "VSS")]
+    return items
+
+
 # PLACEMENT, BOTTOM ROW FIRST
 # DTMOST array: D1 (A) and D_T (T) in the middle column of the eight D8 units (C), dummies (X) all round.
 # The cascode replica D_R (TR) needs no matching and stands in for a dummy at one end.
 DTMOST = [
-    {"well": "VSS", "items": dtmost_row("X X X X X X X", 2)},
+    {"well": "VSS", "items": dummy_row(7, 2)},
     {"well": "VSS", "items": dtmost_row("X C C T C C TR", 20)},
     {"well": "VSS", "items": dtmost_row("X C C A C C X", 20)},
-    {"well": "VSS", "items": dtmost_row("X X X X X X X", 2)},
+    {"well": "VSS", "items": dummy_row(7, 2)},
 ]
 
 # R_P and R_C interleaved, dummy units (D) at both ends.
