@@ -20,7 +20,9 @@ VINJ inj 0 dc 0 ac 1
 
 * OPERATING POINT AID
 * The trim reference carries a few nA, and from a cold start Newton can miss its biased state.
-.nodeset v(xfront.xtrim.ya)={vdd-0.4} v(xfront.xtrim.yb)={vdd-0.43} v(xfront.xtrim.hsa)={vdd}
+* At code 128 the negative units' shared node NX has no path but leakage and sits at VDD; without
+* its seed the operating point at tt, -40 C fell back to a transient one.
+.nodeset v(xfront.xtrim.ya)={vdd-0.4} v(xfront.xtrim.yb)={vdd-0.43} v(xfront.xtrim.hsa)={vdd} v(xfront.xtrim.nx)={vdd}
 
 .control
 op
