@@ -97,3 +97,20 @@ Both halves follow I_B and the MOS corner, so the fix has to make the shapes of 
 DTMOST units with fewer, wider fingers
 --------------------------------------
 To cut the extracted core's transistor count (every finger of a multi-finger device, dummies included, is a device of its own there), the DTMOST units were drawn with two fingers of 40 um instead of four of 20 um, at the same 80/4 um per unit and in the same common-centroid pattern. The core extracted to 87 transistors instead of 143, DRC and LVS were clean and the loop gain stayed below 0.57. In the kit's model, however, a PMOS's V_SG at a fixed current rises steeply once a finger is wider than about 20 um: at 1.2 uA and 27 C an 80/4 um unit reads 0.272 V with 5 um fingers, 0.278 V with 20 um, 0.338 V with 40 um and 0.387 V with 80 um. With 40 um fingers V_A, V_C and V_T rose by about 60 mV at every corner, I_C rose 19 % at -40 C and 32 % at 125 C, and dV_SG changed its shape by 0.4 % cold and 1.7 to 3.2 % hot. The model at tt then needed trim codes beyond the ±51 mV span, and eight of its ten samples failed (`signoff sim signoff/shatemp.toml model --corner tt` on a copy of the tree with the two-finger array). One finger of 80 um moved V_SG further and made the core 49 % larger. The array keeps its 20 um fingers, and the core's transistor count was not cut.
+
+Conversion bench too slow for CI
+--------------------------------
+On this machine (8 cores, Intel Xeon at 2.0 GHz) the conversion bench of commit 8833d79 took about 100 CPU minutes a corner, and the whole CI ran past its 120-minute limit. The profile bench (doc/records/conversion_profile_before.md) ran the deck's first 40 us with ngspice's rusage at 15.7, 18.5 and 13.2 CPU seconds a simulated microsecond at tt, ss and ff, 286 to 325 accepted time points a microsecond and 3.3 to 3.7 Newton iterations a point. With the default solver, factoring took 21 to 51 % of the time, because the extracted core's coupling capacitances gave 10,000 to 29,000 fill-ins. The rest was device loading, whose time per iteration follows the count of PSP transistors almost exactly, 11 to 12 us each, dummies and static logic included (runs with the trim or the core's dummies taken out of a copy of the netlist). The changes, each with its share:
+
+- KLU in place of the default solver (4,300 fill-ins) halved the time for the same CCO periods within 2e-5.
+- The bench stops 1.5 us after the first window's valid pulse, and the controller's short window settles for 2 cycles after reset instead of 32 and drops the step blank that the CAL blank already covers, 217 us of simulated time against 322.
+- The trim's negative switches take the TRIM bits directly, without the inverter and NAND decoder, 125 transistors against 183.
+- The thin dummy rows of the DTMOST array are one gate over each unit's footprint instead of four fingers, 85 PMOS in the extracted core against 127.
+
+Two more were tried and not kept. DTMOST units with two 40 um fingers (above) moved V_SG. Trapezoidal integration took 20, 17 and 25 CPU minutes at tt, ss and ff against 26, 22 and 32 with gear (with the trim change, before the dummy change), but count_error at ff moved from 0.15 to 0.40 counts. ngspice also lowers the truncation tolerance trtol from 7 to 1 once the circuit holds XSPICE devices, which the bridges to the controller are; raising it again would loosen a tolerance, so it was not tried.
+
+Later conversion windows carry the CCO_C input's settling
+---------------------------------------------------------
+The conversion bench of commit 8833d79 read two windows and averaged them. Read one by one (benches/conversion_post.py's functions on that run's raw files), the second window at ff reads 0.69 C below the first (146.99 against 147.68 C, TRIM at 128), at ss 0.10 C above, and at tt 0.005 C above. The difference is CCO_C on I_C in the SWAP-low half: 2224.3 kHz in the second window against 2209.7 kHz in the first at ff. In the second window that half follows SWAP's fall, which steps CCO_C from I_P (1.7 times I_C at ff, 125 C) to I_C, and its input settles with a slow tail (+3 % 4 to 8 us after the step, +0.3 % at 12 to 16 us, +0.07 % at 24 to 28 us). The 4 + 2 cycle blank covers the first part only, and a 26-cycle half averages the rest to 0.66 %. The first window's SWAP-low half follows the 18-cycle CAL blank instead, after which CCO_C is flat within 0.02 % from 12 us on. In a 1000-cycle window the same tail is about 0.025 % of a half's count, about 0.02 C.
+
+The bench now reads the first window alone, so error_c at ss and ff moved by +0.21 and +0.41 C against the two-window figures of commit 8833d79 (the untrimmed corner shift, 22.3 C), towards the settled reading. At tt it moved by 0.01 C. The short window's later halves stand in signoff/pending as chopping_settle, because the model's agreement will be judged on this run.

@@ -61,11 +61,11 @@ The commit after it rewrote the logic bench's cases from the model (scripts/logi
 | shatemp_res | cells/shatemp_res.spice | R_P (6) and R_C (25) from one 2/80 um rppd unit |
 | shatemp_vi_ptat | cells/shatemp_vi_ptat.spice | V_A - V_C on R_P through NMOS followers that exchange roles with SWAP |
 | shatemp_vi_ctat | cells/shatemp_vi_ctat.spice | V_T on R_C, same follower exchange |
-| shatemp_trim | cells/shatemp_trim.spice | bipolar TRIM[7:0] offset on V_SG from its own DTMOST reference on rppd |
+| shatemp_trim | cells/shatemp_trim.spice | bipolar TRIM[7:0] offset on V_SG from its own DTMOST reference on rppd, switched by the code bits directly |
 | shatemp_steer | cells/shatemp_steer.spice | CAL and SWAP steering: I_B copies or I_P and I_C to the CCOs, exchanged by SWAP, and SWAPV to the converters |
 | shatemp_cco | cells/shatemp_cco.spice | current-starved five-stage ring with restorer |
 | shatemp_dac | cells/shatemp_dac.spice | 6-bit binary-weighted trim of CCO_C's mirror |
-| shatemp_logic | cells/shatemp_logic.spice | inverter, NAND and NOR used by the steering and the trim decoder |
+| shatemp_logic | cells/shatemp_logic.spice | inverter, NAND and NOR used by the steering |
 | shatemp | cells/shatemp.spice | hierarchy only: shatemp_front (core, converters, trim, steering), shatemp_osc (CCOs and DAC), shatemp |
 | shatemp_ctrl | rtl/shatemp_ctrl.sv | controller: search, chopped conversion and divider, run in ngspice through d_cosim |
 
@@ -78,9 +78,10 @@ The core is drawn by scripts/draw_core.py, which places the kit's own PCells wit
 | Bench | Deck | Figures |
 |---|---|---|
 | model | shatemp/model.py | block decks of the front end, the CCO pair, the DAC and the front end's .noise at the corner and mismatch sample that signoff gives, then the search at -40 and 125 C, the chopped 1 ms conversion and the trim at 25 C: error_trimmed_c, error_untrimmed_c, cco_residual_pct, cco_mismatch_pct, resolution_c, thermal_noise_c (an estimate from .noise) and the budget terms budget_*_c |
-| conversion | benches/conversion.sp, benches/conversion_post.py | whole sensor with the controller in d_cosim, short window: error_c, count_error, idd_ua |
+| conversion | benches/conversion.sp, benches/conversion_post.py | whole sensor with the controller in d_cosim, short window, until the first window's counts are out: error_c, count_error, idd_ua |
 | supply | benches/supply.sp, benches/supply_post.py | sensor without controller at 25 C, 1.08 then 1.32 V: reading_change_c, core_change_c, cco_change_c |
-| startup | benches/startup.sp | 10 us supply ramp: settle_error_pct, end_error_pct; calibration steering: steer_error_pct; SWAP's exchange in calibration and in conversion: swap_exchange |
+| startup | benches/startup.sp | 10 us supply ramp: settle_error_pct, end_error_pct |
+| front | benches/front.sp, benches/supply_post.py --front | front end at operating points: calibration steering (steer_error_pct), SWAP's exchange in calibration and in conversion (swap_exchange), and I_P and I_C summed over both SWAP states at 1.08 and 1.32 V (supply_change_c) |
 | loop | benches/loop.sp | loop broken between GD and GM: gain_peak, V_A, V_C, I_B |
 | ccostep | benches/cco_step.sp | CCO_C period after a step from I_P to I_C, 4 and 16 us later |
 | trim | benches/trim.sp | injected trim voltage at the ±33 mV codes at -40, 25 and 125 C, its drift, step and span |
@@ -89,8 +90,9 @@ The core is drawn by scripts/draw_core.py, which places the kit's own PCells wit
 | logic | benches/logic/run.py, tb_logic.sv, tb_reset.sv | controller under Icarus on synthetic CCOs (tests/cases/logic_ccos.csv): failures; reset test: unknown_outputs |
 | flow | flow/run.sh | controller through the kit's stock OpenROAD flow, timed alone at the slow and fast corners with a 5 % derate: slack_ns, violations |
 | cco (by hand) | benches/cco.sp | one CCO with its DAC: freq_hz, idd_ua |
+| profile | benches/profile.py | the conversion deck's first 40 us with ngspice's rusage: CPU per simulated microsecond, time points, iterations, load and factor shares, and transistors per block; no row reads it |
 
-benches/sensor_open.inc is the sensor without its controller, used by the startup and supply benches and by scripts/fit_constants.py. The conversion bench saves SWAP and reads f(I_P) on FP with SWAP low and on FC with SWAP high (f(I_C) the other way), over exactly the cycles that the controller counts, and converts the chopped ratio with the constants in shatemp/constants.py, which are fitted chopped at tt, 1.2 V. In the CI run of commit 436d4b9 it took 42 minutes at tt, 31 at ff and 50 at ss on the extracted core, against a target of 10 (signoff/pending, conversion_time), and its time-out is 150 minutes.
+benches/sensor_open.inc is the sensor without its controller, used by the startup, supply and front benches and by scripts/fit_constants.py. The conversion bench saves SWAP and reads f(I_P) on FP with SWAP low and on FC with SWAP high (f(I_C) the other way), over exactly the cycles that the controller counts, and converts the chopped ratio with the constants in shatemp/constants.py, which are fitted chopped at tt, 1.2 V. In the CI run of commit 436d4b9 it took 42 minutes at tt, 31 at ff and 50 at ss on the extracted core, against a target of 10 (signoff/pending, conversion_time), and its time-out is 150 minutes.
 
 ## Model
 
@@ -120,6 +122,7 @@ The sweeps that are too long for CI are committed as records, each naming the co
 | `make test` | runs the unit tests, then `signoff run` on each configuration in signoff/, then prints signoff/pending |
 | `make core` | draws the core, writes its PNG and runs `signoff run signoff/shatemp_core.toml` |
 | `make corners`, `make crossings`, `make mc`, `make dtmost` | the records above (JOBS sets the cores, SEED and SAMPLES the mismatch draw) |
+| `make profile` | the conversion deck's simulation cost at tt, ss and ff (doc/records/conversion_profile.md) |
 | `make constants` | refits the conversion constants at tt (shatemp/constants.py, benches/conversion_lambda.inc) |
 | `make model CORNER=ss` | runs the behavioural model at one corner with nominal models (add `--seed N` through `python3 -m shatemp.model` for a mismatch sample) and writes its figures, sweeps and plots to build/model/CORNER |
 | `make datasheet RUN="..."` | builds doc/datasheet.md and its plots from the last `signoff run` (build/signoff/*/spec/values.csv, named by RUN) and from model runs at tt, ss and ff |
