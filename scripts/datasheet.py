@@ -227,6 +227,7 @@ def document(run, rows, values, core_values, folders, size):
         f"| Drawn core (CVM, DTMOST array, R_SIL, R_P, R_C) | {width:.1f} x {height:.1f} um, {width * height / 1e6:.4f} mm2 | bounding box of build/layout/shatemp_core.gds |",
         f"| Reading | T = A mu + B + C2 mu^2, mu = N_P / (N_P + lambda N_C); A = {constants.A:.2f}, B = {constants.B:.2f}, C2 = {constants.C2:.3f}, lambda = {constants.LAMBDA_PIN}/64 | shatemp/constants.py, fitted at tt |",
         f"| Reading gain dT/dmu at mu = 0.5 | {gain:.0f} K, {gain * 0.25 / 100:.2f} C per percent of ratio | shatemp/constants.py |",
+        "| Reference clock (CLK) | 1 MHz. Every figure here was made at this frequency. Below about 0.2 MHz the 15-bit window counts overflow, and a faster clock shortens the bias wait, the search steps and the conversion below what they need. | rtl/shatemp_ctrl.sv |",
         "| Conversion | 1000 reference cycles (1 ms at 1 MHz), two chopped halves with a 6-cycle blank each | rtl/shatemp_ctrl.sv |",
         "| Calibration | 6-step search of a 0.25 % DAC on CCO_C, 512 reference cycles a step | rtl/shatemp_ctrl.sv |",
         "",

@@ -55,6 +55,7 @@ TRIM at 128.
 | Drawn core (CVM, DTMOST array, R_SIL, R_P, R_C) | 193.1 x 244.6 um, 0.0472 mm2 | bounding box of build/layout/shatemp_core.gds |
 | Reading | T = A mu + B + C2 mu^2, mu = N_P / (N_P + lambda N_C); A = 842.65, B = -379.27, C2 = -1.068, lambda = 65/64 | shatemp/constants.py, fitted at tt |
 | Reading gain dT/dmu at mu = 0.5 | 842 K, 2.10 C per percent of ratio | shatemp/constants.py |
+| Reference clock (CLK) | 1 MHz. Every figure here was made at this frequency. Below about 0.2 MHz the 15-bit window counts overflow, and a faster clock shortens the bias wait, the search steps and the conversion below what they need. | rtl/shatemp_ctrl.sv |
 | Conversion | 1000 reference cycles (1 ms at 1 MHz), two chopped halves with a 6-cycle blank each | rtl/shatemp_ctrl.sv |
 | Calibration | 6-step search of a 0.25 % DAC on CCO_C, 512 reference cycles a step | rtl/shatemp_ctrl.sv |
 
