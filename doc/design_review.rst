@@ -88,7 +88,7 @@ Plan
    * - S4
      - high
      - A steering error that leaves I_P and I_C connected in calibration, or a SWAP that exchanges nothing, passes every row, because the conversion bench divides out whatever code the search reached.
-     - The front bench (operating points only) checks, at both temperatures, that with CAL high each CCO input carries one I_B copy in both SWAP halves, within 10 % of a bench-side I_B copy. It then puts 20 nA on the first copy and prints the share of it that SWAP moves to the other CCO, and the share of I_P - I_C that SWAP moves in conversion.
+     - The front bench (operating points only) checks, at -40, 25 and 125 C, that with CAL high each CCO input carries one I_B copy in both SWAP halves, within 10 % of a bench-side I_B copy (1.68 to 3.21 % at tt, ss and ff in the CI run of commit 51064d5). It then puts 20 nA on the first copy and prints the share of it that SWAP moves to the other CCO, and the share of I_P - I_C that SWAP moves in conversion (swap_exchange 0.99969 to 1.0000005 at -40 and 125 C at tt, ss and ff in the same run).
      - The front bench at every corner, judged by the project's row swap_exchange (0.8 to 1.2), which the specification does not have. The planted fault swap_exchanges_nothing (cross switches wired to the wrong CCO inputs) took swap_exchange to between -3.9e-7 and 3.9e-7 at all six runs of the faults check in the CI run of commit ffa0522, when the startup bench held the check.
 
 First transistor cut and its revision
