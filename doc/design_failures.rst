@@ -114,3 +114,7 @@ Later conversion windows carry the CCO_C input's settling
 The conversion bench of commit 8833d79 read two windows and averaged them. Read one by one (benches/conversion_post.py's functions on that run's raw files), the second window at ff reads 0.69 C below the first (146.99 against 147.68 C, TRIM at 128), at ss 0.10 C above, and at tt 0.005 C above. The difference is CCO_C on I_C in the SWAP-low half: 2224.3 kHz in the second window against 2209.7 kHz in the first at ff. In the second window that half follows SWAP's fall, which steps CCO_C from I_P (1.7 times I_C at ff, 125 C) to I_C, and its input settles with a slow tail (+3 % 4 to 8 us after the step, +0.3 % at 12 to 16 us, +0.07 % at 24 to 28 us). The 4 + 2 cycle blank covers the first part only, and a 26-cycle half averages the rest to 0.66 %. The first window's SWAP-low half follows the 18-cycle CAL blank instead, after which CCO_C is flat within 0.02 % from 12 us on. In a 1000-cycle window the same tail is about 0.025 % of a half's count, about 0.02 C.
 
 The bench now reads the first window alone, so error_c at ss and ff moved by +0.21 and +0.41 C against the two-window figures of commit 8833d79 (the untrimmed corner shift, 22.3 C), towards the settled reading. At tt it moved by 0.01 C. The short window's later halves stand in signoff/pending as chopping_settle, because the model's agreement will be judged on this run.
+
+NMOS mirror row past the substrate-tie distance
+-----------------------------------------------
+The NMOS voltage mirror row had substrate ties at its two ends only. Its middle device (B N2 B, two 10/10 um fingers) is 21 um long, so the centre of its N+ Activ lay 23.2 um from the nearest tie, past the kit's latch-up rule LU.b: at most 20 um from any part of N+ Activ outside NWell to a substrate tie. The kit's DRC deck tests LU.b per shape, flagging only N+ Activ with no part within 20 um of a tie, so the DRC that signoff runs passed the core. A substrate tie now sits on both sides of each mirror device, symmetric about the pair's centre. Measured on build/layout/shatemp_core.gds with KLayout, no part of N+ Activ outside NWell lies more than 13.4 um from a substrate tie (23.2 um before), and the core's outline is unchanged at 193.1 x 244.6 um.

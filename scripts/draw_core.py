@@ -98,8 +98,12 @@ R_PC = {"items": resistor_array({"P": resistor("rppd", 2, 80), "C": resistor("rp
                                  "C": ["XT", *(f"RC{n}" for n in range(1, 25)), "VSS"]})}
 
 # NMOS voltage mirror and the cascode pair (XMN2C with its replica XMN3C), each ABBA.
+# A substrate tie on both sides of each mirror device, symmetric about the pair's centre: the
+# middle device is 21 um long, and ties at the row's ends alone would leave its centre 23 um
+# from one, past the kit's 20 um from any part of N+ Activ to a substrate tie (LU.b).
 NMOS_MIRROR = {"items": [tap("ptap1", 10, "VSS"),
-                         mos("nmos", 10, 10, "A GA", "GA"), mos("nmos", 10, 10, "B N2 B", "GA GA"),
+                         mos("nmos", 10, 10, "A GA", "GA"), tap("ptap1", 10, "VSS"),
+                         mos("nmos", 10, 10, "B N2 B", "GA GA"), tap("ptap1", 10, "VSS"),
                          mos("nmos", 10, 10, "GA A", "GA"),
                          tap("ptap1", 10, "VSS"),
                          mos("nmos", 20, 2, "G3 VCN", "VCN"), mos("nmos", 20, 2, "N2 GD N2 GD N2", "VCN VCN VCN VCN"),
