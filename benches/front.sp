@@ -79,30 +79,53 @@ print swap_exchange
 
 * SUPPLY
 * I_P and I_C as a conversion sums them, over both SWAP states: with SWAP high the steering
-* gives I_P to ICO and I_C to IPO.
+* gives I_P to ICO and I_C to IPO. A supply other than the corner's own is reached along a sweep
+* in 40 mV steps from it, whose operating point each state has above, each step starting from the last.
+let vnominal = v(sup)
+set vnominal = $&vnominal
 foreach supply 1.08 1.32
-  alterparam vsupply = $supply
-  alterparam swap_on = 0
-  reset
-  op
-  let ip = i(vmp)
-  let ic = i(vmc)
-  set ip_low_half = $&ip
-  set ic_low_half = $&ic
-  alterparam swap_on = 1
-  reset
-  op
-  let ip = $ip_low_half + i(vmc)
-  let ic = $ic_low_half + i(vmp)
-  if (ip < 0.6e-6) | (ic < 0.6e-6)
+  let step = 0.04
+  if $supply < $vnominal
+    let step = -0.04
+  end
+  set step = $&step
+  set sum_p = 0
+  set sum_c = 0
+  foreach exchange 0 1
+    alterparam swap_on = $exchange
+    reset
+    if abs($supply - $vnominal) lt 1e-6
+      op
+      let into_p = i(vmp)
+      let into_c = i(vmc)
+    else
+      dc VSUP $vnominal $supply $step
+      let last = length(v(sup)) - 1
+      if abs(v(sup)[last] - $supply) gt 1e-6
+        echo "Error: the supply sweep ended away from $supply V"
+      end
+      let into_p = i(vmp)[last]
+      let into_c = i(vmc)[last]
+    end
+    if $exchange = 0
+      let sum_p = $sum_p + into_p
+      let sum_c = $sum_c + into_c
+    else
+      let sum_p = $sum_p + into_c
+      let sum_c = $sum_c + into_p
+    end
+    set sum_p = $&sum_p
+    set sum_c = $&sum_c
+  end
+  if ($sum_p < 0.6e-6) | ($sum_c < 0.6e-6)
     echo "Error: the operating point at $supply V is not biased"
   end
   if $supply < 1.2
-    set ip_low = $&ip
-    set ic_low = $&ic
+    set ip_low = $sum_p
+    set ic_low = $sum_c
   else
-    set ip_high = $&ip
-    set ic_high = $&ic
+    set ip_high = $sum_p
+    set ic_high = $sum_c
   end
 end
 echo ip_low = $ip_low

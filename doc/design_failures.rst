@@ -118,3 +118,7 @@ The bench now reads the first window alone, so error_c at ss and ff moved by +0.
 NMOS mirror row past the substrate-tie distance
 -----------------------------------------------
 The NMOS voltage mirror row had substrate ties at its two ends only. Its middle device (B N2 B, two 10/10 um fingers) is 21 um long, so the centre of its N+ Activ lay 23.2 um from the nearest tie, past the kit's latch-up rule LU.b: at most 20 um from any part of N+ Activ outside NWell to a substrate tie. The kit's DRC deck tests LU.b per shape, flagging only N+ Activ with no part within 20 um of a tie, so the DRC that signoff runs passed the core. A substrate tie now sits on both sides of each mirror device, symmetric about the pair's centre. Measured on build/layout/shatemp_core.gds with KLayout, no part of N+ Activ outside NWell lies more than 13.4 um from a substrate tie (23.2 um before), and the core's outline is unchanged at 193.1 x 244.6 um.
+
+Operating points lost when the extracted core was renumbered
+------------------------------------------------------------
+The ties added to the NMOS mirror row (above) renumbered the extracted core's devices and nets, so ngspice solves the same circuit in another order. In the CI run of commit 7f7715d two operating points then failed. The model's front-end sweep at tt, mismatch sample 2, took its -40 C point from a transient operating point that left the trim reference's follower output 15.2 mV from its tap; from -35 C on every point had settled. The front bench's cold start at 1.08 V, ff, -40 C with SWAP high, under the planted fault swap_exchanges_nothing, ended in "Transient op failed", so the fault was not caught. The model now runs such a sweep once more with every node set from its first settled point, and still fails if a point has not settled. The front bench reaches 1.08 and 1.32 V along a supply sweep in 40 mV steps from the corner's own supply, whose operating point each SWAP state has already solved. The front bench's currents at tt, -40, 25 and 125 C are as before to the printed digits; sample 2's sweep now settles at every point, and the planted fault now reads swap_exchange 1.06e-7 at ff, -40 C.

@@ -368,6 +368,27 @@ class FrontState:
         raise ModelError(f"SWAP {self.swap}, TRIM {self.trim}: the CCO inputs do not carry one PTAT and one CTAT current")
 
 
+def sweep_front(setup, name, cal, swap, trim, seeded):
+    run_deck(setup, name, front_deck(setup, cal, swap, trim, seeded, f"dc temp -40 125 5\nwrite {name}.raw"))
+    wanted = ["temp-sweep", "i(vmp)", "i(vmc)", "v(xfront.a)", "v(xfront.c)", "v(xfront.t)"] + [n for pair in SETTLED for n in pair[:2]]
+    vectors = read_vectors(setup.folder / f"{name}.raw", wanted)
+    if vectors["temp-sweep"].size != TEMPERATURES.size or not np.allclose(vectors["temp-sweep"], TEMPERATURES):
+        raise ModelError(f"{name}: the sweep did not run -40 to 125 C in steps of 5 C")
+    return vectors
+
+
+def unsettled(vectors):
+    """Empty when every point settled; else which points did, and the worst pair (temperature, nodes, distance)."""
+    fits = np.ones(TEMPERATURES.size, dtype=bool)
+    worst = None
+    for first, second, limit in SETTLED:
+        apart = np.abs(vectors[first] - vectors[second])
+        fits &= apart <= limit
+        if np.any(apart > limit) and worst is None:
+            worst = (TEMPERATURES[np.argmax(apart)], first, second, apart.max())
+    return () if worst is None else (fits, worst)
+
+
 def simulate_front(setup, cal, swap, trim, start=None):
     """Sweep one state from -40 to 125 C and check that every point settled.
 
@@ -379,16 +400,19 @@ def simulate_front(setup, cal, swap, trim, start=None):
         if (start.cal, start.trim) != (cal, trim):
             raise ModelError("a nodeset serves only a state that differs from its own in SWAP")
         seeded = nodeset(start.vectors, 0, start.swap != swap, start.swap != swap and not cal)
-    run_deck(setup, name, front_deck(setup, cal, swap, trim, seeded, f"dc temp -40 125 5\nwrite {name}.raw"))
-    wanted = ["temp-sweep", "i(vmp)", "i(vmc)", "v(xfront.a)", "v(xfront.c)", "v(xfront.t)"] + [n for pair in SETTLED for n in pair[:2]]
-    vectors = read_vectors(setup.folder / f"{name}.raw", wanted)
-    if vectors["temp-sweep"].size != TEMPERATURES.size or not np.allclose(vectors["temp-sweep"], TEMPERATURES):
-        raise ModelError(f"{name}: the sweep did not run -40 to 125 C in steps of 5 C")
-    for first, second, limit in SETTLED:
-        apart = np.abs(vectors[first] - vectors[second])
-        if np.any(apart > limit):
-            where = TEMPERATURES[np.argmax(apart)]
-            raise ModelError(f"{name}: {first} and {second} are {apart.max() * 1e3:.1f} mV apart at {where:g} C, not settled")
+    vectors = sweep_front(setup, name, cal, swap, trim, seeded)
+    apart = unsettled(vectors)
+    if apart and apart[0].any():
+        # The sweep's first point is its operating point, which ngspice may take from a transient
+        # run that ends before the trim reference's nA loop has settled; Newton then finds the
+        # biased state a step later. The sweep is run again with every node set from its first
+        # settled point.
+        seeded = nodeset(vectors, int(np.argmax(apart[0])))
+        vectors = sweep_front(setup, name, cal, swap, trim, seeded)
+        apart = unsettled(vectors)
+    if apart:
+        where, first, second, distance = apart[1]
+        raise ModelError(f"{name}: {first} and {second} are {distance * 1e3:.1f} mV apart at {where:g} C, not settled")
     into_p, into_c = vectors["i(vmp)"], vectors["i(vmc)"]
     if np.any(into_p < 0.2e-6) or np.any(into_c < 0.2e-6):
         raise ModelError(f"{name}: a CCO input carries under 0.2 uA, the core is not biased")

@@ -126,6 +126,24 @@ def test_currents_taken_by_name():
         front_state(rising, rising).by_name
 
 
+# SETTLED SWEEPS
+def settled_vectors():
+    return {name: np.full(model.TEMPERATURES.size, 0.6) for pair in model.SETTLED for name in pair[:2]}
+
+
+def test_settled_sweep_passes():
+    assert model.unsettled(settled_vectors()) == ()
+
+
+def test_unsettled_first_point_is_found():
+    vectors = settled_vectors()
+    vectors["v(xfront.xtrim.oa)"][0] += 15.2e-3
+    fits, (where, first, second, distance) = model.unsettled(vectors)
+    assert not fits[0] and fits[1:].all()
+    assert (where, first, second) == (-40.0, "v(xfront.xtrim.oa)", "v(xfront.xtrim.sa)")
+    assert distance == pytest.approx(15.2e-3)
+
+
 # NOISE WINDOW
 def test_white_noise_over_a_window():
     frequency = np.geomspace(1, 1e8, 81)
