@@ -121,4 +121,4 @@ The NMOS voltage mirror row had substrate ties at its two ends only. Its middle 
 
 Operating points lost when the extracted core was renumbered
 ------------------------------------------------------------
-The ties added to the NMOS mirror row (above) renumbered the extracted core's devices and nets, so ngspice solves the same circuit in another order. In the CI run of commit 7f7715d two operating points then failed. The model's front-end sweep at tt, mismatch sample 2, took its -40 C point from a transient operating point that left the trim reference's follower output 15.2 mV from its tap; from -35 C on every point had settled. The front bench's cold start at 1.08 V, ff, -40 C with SWAP high, under the planted fault swap_exchanges_nothing, ended in "Transient op failed", so the fault was not caught. The model now runs such a sweep once more with every node set from its first settled point, and still fails if a point has not settled. The front bench reaches 1.08 and 1.32 V along a supply sweep in 40 mV steps from the corner's own supply, whose operating point each SWAP state has already solved. The front bench's currents at tt, -40, 25 and 125 C are as before to the printed digits; sample 2's sweep now settles at every point, and the planted fault now reads swap_exchange 1.06e-7 at ff, -40 C.
+The ties added to the NMOS mirror row (above) renumbered the extracted core's devices and nets, so ngspice solves the same circuit in another order. In the CI runs of commits 7f7715d and fcd6f0e three operating points then failed. The model's front-end sweep took its -40 C point from a transient operating point that had not settled: at tt, mismatch sample 2, the trim reference's follower output sat 15.2 mV from its tap, and at ss, sample 1, 4.9 mV (against 2.1 mV once settled) with I_P 1.9 % low, which the check on jumps in the CCO input currents caught. From -35 C on both sweeps had settled. The front bench's cold start at 1.08 V, ff, -40 C with SWAP high, under the planted fault swap_exchanges_nothing, ended in "Transient op failed", so the fault was not caught. The model now runs a sweep that fails its checks once more with every node set from its -35 C point, and still fails if the sweep fails again. The front bench reaches 1.08 and 1.32 V along a supply sweep in 40 mV steps from the corner's own supply, whose operating point each SWAP state has already solved. The front bench's currents at tt, -40, 25 and 125 C are as before to the printed digits; both samples' sweeps now pass, and the planted fault reads swap_exchange 1.06e-7 at ff, -40 C.

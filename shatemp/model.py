@@ -377,16 +377,22 @@ def sweep_front(setup, name, cal, swap, trim, seeded):
     return vectors
 
 
-def unsettled(vectors):
-    """Empty when every point settled; else which points did, and the worst pair (temperature, nodes, distance)."""
-    fits = np.ones(TEMPERATURES.size, dtype=bool)
-    worst = None
+def front_problem(name, vectors):
+    """Why a sweep can't be used (a point not settled, the core not biased, a jump), or None."""
     for first, second, limit in SETTLED:
         apart = np.abs(vectors[first] - vectors[second])
-        fits &= apart <= limit
-        if np.any(apart > limit) and worst is None:
-            worst = (TEMPERATURES[np.argmax(apart)], first, second, apart.max())
-    return () if worst is None else (fits, worst)
+        if np.any(apart > limit):
+            where = TEMPERATURES[np.argmax(apart)]
+            return f"{name}: {first} and {second} are {apart.max() * 1e3:.1f} mV apart at {where:g} C, not settled"
+    into_p, into_c = vectors["i(vmp)"], vectors["i(vmc)"]
+    if np.any(into_p < 0.2e-6) or np.any(into_c < 0.2e-6):
+        return f"{name}: a CCO input carries under 0.2 uA, the core is not biased"
+    for current in (into_p, into_c):
+        bend = np.abs(np.diff(current, 2)) / current[1:-1]
+        if np.any(bend > SMOOTH):
+            where = TEMPERATURES[1 + np.argmax(bend)]
+            return f"{name}: a CCO input current jumps at {where:g} C, the sweep changed state"
+    return None
 
 
 def simulate_front(setup, cal, swap, trim, start=None):
@@ -401,26 +407,17 @@ def simulate_front(setup, cal, swap, trim, start=None):
             raise ModelError("a nodeset serves only a state that differs from its own in SWAP")
         seeded = nodeset(start.vectors, 0, start.swap != swap, start.swap != swap and not cal)
     vectors = sweep_front(setup, name, cal, swap, trim, seeded)
-    apart = unsettled(vectors)
-    if apart and apart[0].any():
+    problem = front_problem(name, vectors)
+    if problem:
         # The sweep's first point is its operating point, which ngspice may take from a transient
-        # run that ends before the trim reference's nA loop has settled; Newton then finds the
-        # biased state a step later. The sweep is run again with every node set from its first
-        # settled point.
-        seeded = nodeset(vectors, int(np.argmax(apart[0])))
-        vectors = sweep_front(setup, name, cal, swap, trim, seeded)
-        apart = unsettled(vectors)
-    if apart:
-        where, first, second, distance = apart[1]
-        raise ModelError(f"{name}: {first} and {second} are {distance * 1e3:.1f} mV apart at {where:g} C, not settled")
+        # run that ends before the trim reference's nA loop has settled; Newton then reaches the
+        # biased state by the next point. A sweep that fails its checks is run once more with every
+        # node set from that point, -35 C, and fails if it still does.
+        vectors = sweep_front(setup, name, cal, swap, trim, nodeset(vectors, 1))
+        problem = front_problem(name, vectors)
+    if problem:
+        raise ModelError(problem)
     into_p, into_c = vectors["i(vmp)"], vectors["i(vmc)"]
-    if np.any(into_p < 0.2e-6) or np.any(into_c < 0.2e-6):
-        raise ModelError(f"{name}: a CCO input carries under 0.2 uA, the core is not biased")
-    for current in (into_p, into_c):
-        bend = np.abs(np.diff(current, 2)) / current[1:-1]
-        if np.any(bend > SMOOTH):
-            where = TEMPERATURES[1 + np.argmax(bend)]
-            raise ModelError(f"{name}: a CCO input current jumps at {where:g} C, the sweep changed state")
     return FrontState(cal, swap, trim, into_p, into_c, vectors["v(xfront.t)"],
                       vectors["v(xfront.a)"] - vectors["v(xfront.c)"], vectors)
 

@@ -126,22 +126,35 @@ def test_currents_taken_by_name():
         front_state(rising, rising).by_name
 
 
-# SETTLED SWEEPS
-def settled_vectors():
-    return {name: np.full(model.TEMPERATURES.size, 0.6) for pair in model.SETTLED for name in pair[:2]}
+# SWEEP CHECKS
+def good_sweep():
+    vectors = {name: np.full(model.TEMPERATURES.size, 0.6) for pair in model.SETTLED for name in pair[:2]}
+    vectors["i(vmp)"] = np.linspace(0.7e-6, 1.1e-6, model.TEMPERATURES.size)
+    vectors["i(vmc)"] = vectors["i(vmp)"][::-1].copy()
+    return vectors
 
 
-def test_settled_sweep_passes():
-    assert model.unsettled(settled_vectors()) == ()
+def test_good_sweep_passes():
+    assert model.front_problem("front", good_sweep()) is None
 
 
 def test_unsettled_first_point_is_found():
-    vectors = settled_vectors()
+    vectors = good_sweep()
     vectors["v(xfront.xtrim.oa)"][0] += 15.2e-3
-    fits, (where, first, second, distance) = model.unsettled(vectors)
-    assert not fits[0] and fits[1:].all()
-    assert (where, first, second) == (-40.0, "v(xfront.xtrim.oa)", "v(xfront.xtrim.sa)")
-    assert distance == pytest.approx(15.2e-3)
+    assert model.front_problem("front", vectors) == \
+        "front: v(xfront.xtrim.oa) and v(xfront.xtrim.sa) are 15.2 mV apart at -40 C, not settled"
+
+
+def test_jump_at_the_first_point_is_found():
+    vectors = good_sweep()
+    vectors["i(vmp)"][0] *= 0.98
+    assert "jumps at -35 C" in model.front_problem("front", vectors)
+
+
+def test_unbiased_core_is_found():
+    vectors = good_sweep()
+    vectors["i(vmc)"][:] = 1e-9
+    assert "not biased" in model.front_problem("front", vectors)
 
 
 # NOISE WINDOW
