@@ -25,30 +25,30 @@ In calibration the two CCOs run on two copies of I_B, which SWAP exchanges halfw
 
 ## Results
 
-The table is spec/table.md of the CI run (`bash .ci/run`, which calls `make test` and so `signoff run` on signoff/shatemp.toml and signoff/shatemp_core.toml) on a clean clone of commit 51064d5, 2026-12-22, which took 60 minutes on 8 cores. Its verdict for shatemp was SIGNOFF OPEN. Every transistor row, the model's cco_residual and resolution, the logic bench, the reset test, the flow's slack and violations and the project's rows swap_exchange and front_supply are met at every corner where they apply; temp_error misses at ss and ff and model_agreement has no bench yet, and both stand in signoff/pending. All four planted faults were caught: chopped_sums_not_exchanged took logic_bench to 182 failures, dac_lsb_short_segments took cco_residual to 0.539 % at ss, follower_cascode_on_drain took front_supply to 5.86 C at ss, 25 C, and swap_exchanges_nothing took swap_exchange to -4.2e-7 at ss, 125 C. For shatemp_core the same run gave SIGNOFF PASS, with zero DRC errors in the kit's deck, an LVS match, core_stability met on the extracted core, and the planted fault dummy_on_sensing_node caught by LVS. The conversion bench took about 29, 23 and 34 minutes at tt, ss and ff, read from its log files' times while the other benches ran beside it.
+The table is spec/table.md of the CI run (`bash .ci/run`, which calls `make test` and so `signoff run` on signoff/shatemp.toml and signoff/shatemp_core.toml) on a clean clone of commit e78f2a4, 2026-12-24, which took 41 minutes on 8 cores. Its verdict for shatemp was SIGNOFF OPEN. Every transistor row, the model's cco_residual and resolution, the logic bench, the reset test, the flow's slack and violations and the project's rows swap_exchange and front_supply are met at every corner where they apply; temp_error misses at ss and ff and model_agreement has no bench yet, and both stand in signoff/pending. All four planted faults were caught: chopped_sums_not_exchanged took logic_bench to 182 failures, dac_lsb_short_segments took cco_residual to 0.536 % at ss, follower_cascode_on_drain took front_supply to 5.86 C at ss, 25 C, and swap_exchanges_nothing took swap_exchange to -4.2e-7 at ss, 125 C. For shatemp_core the same run gave SIGNOFF PASS, with zero DRC errors in the kit's deck, an LVS match, core_stability met on the extracted core, and the planted fault dummy_on_sensing_node caught by LVS. The kit's deck tests the latch-up rule LU.b per shape; measured on every part of the drawn core's N+ Activ outside NWell with KLayout, outside signoff, the farthest lies 13.4 um from a substrate tie, against the rule's 20 um. The conversion bench took about 18, 15 and 22 minutes at tt, ss and ff, read from its files' times while the other benches ran beside it.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Analog supply current during a conversion at 1.2 V, 27 C (transistors) | at most 20 | 14.998 | uA | tt | 14.998 | 14.998 | met on the schematic |
-| Whole-sensor reading at 27 C from the run's mean CCO period ratio, against the die temperature (transistors, typical) | at most 3 | 0.10365 | C | tt | 0.10365 | 0.10365 | met on the schematic |
-| Whole-sensor conversion: each counted CCO total against the run's window over its mean period (transistors, every corner) | at most 2 | 0.66328 | counts | tt | 0.15368 | 0.66328 | met on the schematic |
+| Whole-sensor reading at 27 C from the run's mean CCO period ratio, against the die temperature (transistors, typical) | at most 3 | 0.099787 | C | tt | 0.099787 | 0.099787 | met on the schematic |
+| Whole-sensor conversion: each counted CCO total against the run's window over its mean period (transistors, every corner) | at most 2 | 0.66044 | counts | tt | 0.17794 | 0.66044 | met on the schematic |
 | Model against a short-window transistor conversion, from that run's mean CCO period ratio | at most 0.5 |  | C |  |  |  | not measured |
-| Temperature error, -40 to 125 C, after a one-point offset trim at 25 C, with mismatch, 3 sigma (model) | at most 3 | 10.854 | C | ff, 3sigma of 10 samples | -0.24796 | 10.854 | missed on the schematic |
-| Stretch: temperature error after the one-point trim, 3 sigma (model) | at most 1.5 | 10.854 | C | ff, 3sigma of 10 samples | -0.24796 | 10.854 | missed on the schematic (stretch) |
-| Temperature error before trim, reported (model) | no limit | -1.2666 | C | tt sample 1 | -25.067 | 27.452 | measured on the schematic (stretch) |
-| Residual CCO mismatch after the full 512-cycle search, with count quantization (model on transistor-measured CCO and DAC frequencies) | at most 0.3 | 0.22991 | % | ss sample 3 | 0.020607 | 0.22991 | met on the schematic |
-| CCO mismatch before calibration, reported (transistor-measured) | no limit | -0.17069 | % | tt sample 1 | -0.70474 | 1.4372 | measured on the schematic (stretch) |
-| Resolution in a 1 ms conversion, rms, quantization and .noise estimate (model) | at most 0.15 | 0.086251 | C | ss sample 3 | 0.051785 | 0.086251 | met on the schematic |
-| Thermal noise in a 1 ms conversion, rms, an estimate from .noise (model) | no limit | 0.03765 | C | tt sample 1 | 0.034608 | 0.042271 | measured on the schematic (stretch) |
-| Reading change from 1.08 to 1.32 V at 25 C (transistors) | at most 1 | 0.073085 | C | ss temp=25 | 0.0075051 | 0.073085 | met on the schematic |
-| Bias 20 us after a 10 us supply ramp ends, from its final value, at -40 and 125 C (transistors, core) | at most 2 | 0.13069 | % | ff temp=125 | 0.00036676 | 0.13069 | met on the schematic |
+| Temperature error, -40 to 125 C, after a one-point offset trim at 25 C, with mismatch, 3 sigma (model) | at most 3 | 11.035 | C | ff, 3sigma of 10 samples | -0.44516 | 11.035 | missed on the schematic |
+| Stretch: temperature error after the one-point trim, 3 sigma (model) | at most 1.5 | 11.035 | C | ff, 3sigma of 10 samples | -0.44516 | 11.035 | missed on the schematic (stretch) |
+| Temperature error before trim, reported (model) | no limit | 0.36735 | C | tt sample 1 | -24.414 | 28.052 | measured on the schematic (stretch) |
+| Residual CCO mismatch after the full 512-cycle search, with count quantization (model on transistor-measured CCO and DAC frequencies) | at most 0.3 | 0.22885 | % | ss sample 6 | 0.017438 | 0.22885 | met on the schematic |
+| CCO mismatch before calibration, reported (transistor-measured) | no limit | -0.16998 | % | tt sample 1 | -0.71044 | 1.439 | measured on the schematic (stretch) |
+| Resolution in a 1 ms conversion, rms, quantization and .noise estimate (model) | at most 0.15 | 0.088112 | C | ss sample 3 | 0.049672 | 0.088112 | met on the schematic |
+| Thermal noise in a 1 ms conversion, rms, an estimate from .noise (model) | no limit | 0.03749 | C | tt sample 1 | 0.034586 | 0.042166 | measured on the schematic (stretch) |
+| Reading change from 1.08 to 1.32 V at 25 C (transistors) | at most 1 | 0.072636 | C | ss temp=25 | 0.012229 | 0.072636 | met on the schematic |
+| Bias 20 us after a 10 us supply ramp ends, from its final value, at -40 and 125 C (transistors, core) | at most 2 | 0.13067 | % | ff temp=125 | 0.00042407 | 0.13067 | met on the schematic |
 | CVM loop gain broken at the mirror, largest magnitude at any frequency, at -40 and 125 C (transistors, core) | at most 0.7 | 0.53765 |  | ff temp=-40 | 0.50827 | 0.53765 | met on the schematic |
 | Self-checking controller bench around the model: failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Icarus reset test: outputs still unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Controller through the stock OpenROAD flow: worst setup or hold slack at the slow and fast corners with a 5% derate | at least 0 | 0.0937 | ns | tt | 0.0937 | 0.0937 | met |
 | Controller through the stock OpenROAD flow: routing and DRC violations | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Share of a 20 nA mark on one I_B copy (calibration) and of I_P - I_C (conversion) that SWAP moves to the other CCO, at -40 and 125 C | at least 0.8, at most 1.2 | 0.99969 |  | ff temp=125 | 0.99969 | 1 | met on the schematic |
-| Reading change from 1.08 to 1.32 V at 25 C from I_P and I_C alone, both SWAP states summed (transistors, front end) | at most 0.6 | 0.11732 | C | ff temp=25 | 0.10453 | 0.11732 | met on the schematic |
+| Reading change from 1.08 to 1.32 V at 25 C from I_P and I_C alone, both SWAP states summed (transistors, front end) | at most 0.6 | 0.11838 | C | ff temp=25 | 0.10453 | 0.11838 | met on the schematic |
 
 ## Blocks
 
