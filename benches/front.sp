@@ -1,12 +1,11 @@
 Front end at its operating points: calibration steering, SWAP's exchange and I_P and I_C from 1.08 to 1.32 V
 .param vdd=1.2
-.param vsupply={vdd}
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .include ../cells/shatemp.spice
 
-VSUP sup 0 {vsupply}
+VSUP sup 0 {vdd}
 RSUP sup vdd 10
 
 * SENSOR WITHOUT CONTROLLER
